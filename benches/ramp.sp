@@ -1,0 +1,59 @@
+quafold ramp: 128 samples, -33 to +33 LSB at 1 GS/s, encoder in d_cosim
+.include ../spice/quafold.sp
+
+.param cm={vdd-0.4}
+.param lsb=15.625m
+.param t0=6n
+.param tramp=128n
+
+* SUPPLIES
+VCC vcc 0 {vdd}
+VDDL vddl 0 {vddl}
+
+* INPUT
+* both sides through 50 ohm; the ramp runs from x = -1 to x = 65
+VINP inp_src 0 PWL(0 {cm-33*lsb/2} {t0} {cm-33*lsb/2} {t0+tramp} {cm+33*lsb/2} {t0+tramp+20n} {cm+33*lsb/2})
+VINN inn_src 0 PWL(0 {cm+33*lsb/2} {t0} {cm+33*lsb/2} {t0+tramp} {cm-33*lsb/2} {t0+tramp+20n} {cm-33*lsb/2})
+RINP inp_src inp 50
+RINN inn_src inn 50
+
+* CLOCK
+* 1 GHz, 30 ps edges; the latching edge is CLKP rising, at 0.5 ns + k ns
+VCLKP clkp_src 0 PULSE({cm-0.2} {cm+0.2} 0.485n 30p 30p 470p 1n)
+VCLKN clkn_src 0 PULSE({cm+0.2} {cm-0.2} 0.485n 30p 30p 470p 1n)
+RCLKP clkp_src clkp 50
+RCLKN clkn_src clkn 50
+
+* RESET
+VRST rst_n 0 PWL(0 0 2n 0 2.03n {vddl})
+
+XDUT vcc vddl 0 inp inn clkp clkn rst_n d0 d1 d2 d3 d4 d5 ovr unr dclk quafold
+
+* LOADS
+* one flop pin and a short route on every output
+CD0 d0 0 10f
+CD1 d1 0 10f
+CD2 d2 0 10f
+CD3 d3 0 10f
+CD4 d4 0 10f
+CD5 d5 0 10f
+CDOVR ovr 0 10f
+CDUNR unr 0 10f
+CDCLK dclk 0 10f
+
+.nodeset v(xdut.tp0)={vdd-1.3} v(xdut.tn0)={vdd-1.3}
+.options method=gear reltol=1e-4
+.tran 2p 142n 0 5p
+
+.meas tran ivcc avg i(VCC) from=6n to=134n
+.meas tran analog_power_mw param='-ivcc*vdd*1000'
+
+.control
+save i(vcc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)
+run
+wrdata ramp_out.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)
+echo vddl_used = $&vddl
+rusage time
+rusage totiter
+rusage accept
+.endc

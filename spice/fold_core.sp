@@ -1,0 +1,120 @@
+.subckt fold_core TAPP0 TAPP1 TAPP2 TAPP3 TAPP4 TAPP5 TAPP6 TAPP7 TAPP8 TAPP9 TAPP10 TAPP11 TAPP12 TAPP13 TAPP14 TAPP15 TAPP16
++ TAPN0 TAPN1 TAPN2 TAPN3 TAPN4 TAPN5 TAPN6 TAPN7 TAPN8 TAPN9 TAPN10 TAPN11 TAPN12 TAPN13 TAPN14 TAPN15 TAPN16
++ M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31
++ VCC VSS NB
+
+* FOLDER F0, PAIRS AT X = 0 16 32 48 64
+* pair at x = 4i compares tap i of the positive string with tap 16 - i of the negative one
+XF0A TAPP0 TAPN16 M0 M16 VCC VSS NB fold_core_stage
+XF0B TAPP4 TAPN12 M16 M0 VCC VSS NB fold_core_stage
+XF0C TAPP8 TAPN8 M0 M16 VCC VSS NB fold_core_stage
+XF0D TAPP12 TAPN4 M16 M0 VCC VSS NB fold_core_stage
+XF0E TAPP16 TAPN0 M0 M16 VCC VSS NB fold_core_stage
+
+* FOLDER F1, PAIRS AT X = 4 20 36 52
+XF1A TAPP1 TAPN15 M4 M20 VCC VSS NB fold_core_stage
+XF1B TAPP5 TAPN11 M20 M4 VCC VSS NB fold_core_stage
+XF1C TAPP9 TAPN7 M4 M20 VCC VSS NB fold_core_stage
+XF1D TAPP13 TAPN3 M20 M4 VCC VSS NB fold_core_stage
+* dummy held on by the string's own 0.25 V, so the even folder swings about zero
+XF1X TAPP4 TAPP12 M20 M4 VCC VSS NB fold_core_stage
+
+* FOLDER F2, PAIRS AT X = 8 24 40 56
+XF2A TAPP2 TAPN14 M8 M24 VCC VSS NB fold_core_stage
+XF2B TAPP6 TAPN10 M24 M8 VCC VSS NB fold_core_stage
+XF2C TAPP10 TAPN6 M8 M24 VCC VSS NB fold_core_stage
+XF2D TAPP14 TAPN2 M24 M8 VCC VSS NB fold_core_stage
+XF2X TAPN4 TAPN12 M24 M8 VCC VSS NB fold_core_stage
+
+* FOLDER F3, PAIRS AT X = 12 28 44 60
+XF3A TAPP3 TAPN13 M12 M28 VCC VSS NB fold_core_stage
+XF3B TAPP7 TAPN9 M28 M12 VCC VSS NB fold_core_stage
+XF3C TAPP11 TAPN5 M12 M28 VCC VSS NB fold_core_stage
+XF3D TAPP15 TAPN1 M28 M12 VCC VSS NB fold_core_stage
+XF3X TAPP5 TAPP13 M28 M12 VCC VSS NB fold_core_stage
+
+* FOLDER LOADS
+* 400 ohm x 0.6 mA gives +-0.24 V of folded swing; five tails share the pair of loads
+XL0P VCC M0 VSS rppd w=2u l=2.84u
+XL0N VCC M16 VSS rppd w=2u l=2.84u
+XL1P VCC M4 VSS rppd w=2u l=2.84u
+XL1N VCC M20 VSS rppd w=2u l=2.84u
+XL2P VCC M8 VSS rppd w=2u l=2.84u
+XL2N VCC M24 VSS rppd w=2u l=2.84u
+XL3P VCC M12 VSS rppd w=2u l=2.84u
+XL3N VCC M28 VSS rppd w=2u l=2.84u
+
+* INTERPOLATION RING
+* R1 R2 R2 R1 between folder outputs; equal values interpolate the near-triangular folds linearly
+XR0 M0 M1 VSS rppd w=4u l=2.84u
+XR1 M1 M2 VSS rppd w=4u l=2.84u
+XR2 M2 M3 VSS rppd w=4u l=2.84u
+XR3 M3 M4 VSS rppd w=4u l=2.84u
+XR4 M4 M5 VSS rppd w=4u l=2.84u
+XR5 M5 M6 VSS rppd w=4u l=2.84u
+XR6 M6 M7 VSS rppd w=4u l=2.84u
+XR7 M7 M8 VSS rppd w=4u l=2.84u
+XR8 M8 M9 VSS rppd w=4u l=2.84u
+XR9 M9 M10 VSS rppd w=4u l=2.84u
+XR10 M10 M11 VSS rppd w=4u l=2.84u
+XR11 M11 M12 VSS rppd w=4u l=2.84u
+XR12 M12 M13 VSS rppd w=4u l=2.84u
+XR13 M13 M14 VSS rppd w=4u l=2.84u
+XR14 M14 M15 VSS rppd w=4u l=2.84u
+XR15 M15 M16 VSS rppd w=4u l=2.84u
+XR16 M16 M17 VSS rppd w=4u l=2.84u
+XR17 M17 M18 VSS rppd w=4u l=2.84u
+XR18 M18 M19 VSS rppd w=4u l=2.84u
+XR19 M19 M20 VSS rppd w=4u l=2.84u
+XR20 M20 M21 VSS rppd w=4u l=2.84u
+XR21 M21 M22 VSS rppd w=4u l=2.84u
+XR22 M22 M23 VSS rppd w=4u l=2.84u
+XR23 M23 M24 VSS rppd w=4u l=2.84u
+XR24 M24 M25 VSS rppd w=4u l=2.84u
+XR25 M25 M26 VSS rppd w=4u l=2.84u
+XR26 M26 M27 VSS rppd w=4u l=2.84u
+XR27 M27 M28 VSS rppd w=4u l=2.84u
+XR28 M28 M29 VSS rppd w=4u l=2.84u
+XR29 M29 M30 VSS rppd w=4u l=2.84u
+XR30 M30 M31 VSS rppd w=4u l=2.84u
+XR31 M31 M0 VSS rppd w=4u l=2.84u
+
+* WIRE LOADS
+* folder outputs collect five collectors each, about 150 um of route
+CWF0P M0 VSS 20f
+CWF0N M16 VSS 20f
+CWF1P M4 VSS 20f
+CWF1N M20 VSS 20f
+CWF2P M8 VSS 20f
+CWF2N M24 VSS 20f
+CWF3P M12 VSS 20f
+CWF3N M28 VSS 20f
+.ends fold_core
+
+* one threshold: degenerated preamp on two taps, degenerated folding pair onto the shared loads
+* INA above INB steers the folding tail into OUTA
+.subckt fold_core_stage INA INB OUTA OUTB VCC VSS NB
+
+* preamp
+* 8 LSB of linear range from 450 ohm x 0.2 mA, set by resistors and V/R tails, not by VT
+XQ1 PA INA EA VSS npn13G2 Nx=1               ; 0.2 mA a side, below peak fT for low base current
+XQ2 PB INB EB VSS npn13G2 Nx=1
+XRE EA EB VSS rppd w=2u l=3.23u               ; 450 ohm between split tails, no DC drop
+XS1 EA NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XS2 EB NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XRS VCC PT VSS rppd w=2u l=17.2u              ; 2.25 k shared drop, 0.9 V, keeps the folding pair's VCE under 1.5 V
+XRA PT PA VSS rppd w=2u l=3.62u               ; 500 ohm, +-0.2 V into the folding pair
+XRB PT PB VSS rppd w=2u l=3.62u
+
+* folding pair
+* 400 ohm between emitters keeps it linear over the preamp's full swing
+XQ3 OUTA PB FA VSS npn13G2 Nx=1               ; 0.3 mA a side
+XQ4 OUTB PA FB VSS npn13G2 Nx=1
+XRF FA FB VSS rppd w=2u l=2.84u
+XS3 FA NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=3 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XS4 FB NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=3 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
+* wire loads
+CWA PA VSS 5f
+CWB PB VSS 5f
+.ends fold_core_stage

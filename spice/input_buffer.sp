@@ -1,0 +1,13 @@
+.subckt input_buffer IN OUT VCC VSS NB
+
+* follower
+* two devices share 8.8 mA so each heats less; self-heating compresses the follower's gain
+XRC VCC COL VSS rppd w=40u l=7.5u              ; 50 ohm, VCE under 1.2 V at slow_cold with the input 1.03 full scale low
+XQA COL IN OUT VSS npn13G2 Nx=8               ; 4.4 mA, 0.55 mA an emitter
+XQB COL IN OUT VSS npn13G2 Nx=8
+XS OUT NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.4u pd=10.8u   ; 1 mA of its own on top of the string's 7.8 mA
+
+* wire loads
+CW1 IN VSS 10f                                 ; pad route to the follower
+CW2 OUT VSS 15f                                ; emitter to string top
+.ends input_buffer
