@@ -1,11 +1,21 @@
+PYTHON   ?= python3
 IVERILOG ?= iverilog
 VVP      ?= vvp
+SIGNOFF  ?= signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= tt
+
+.PHONY: all ft rtl ramp test pytest signoff encoder-bench encoder-force
+
+all: rtl
+
+# DEVICE TABLES
+ft:
+	$(PYTHON) -m quafold.ft
 
 # ENCODER
 ENCODER_BUILD := build/encoder
 ENCODER_RTL   := rtl/quafold_encoder.sv
-
-.PHONY: encoder-bench rtl encoder-force
 
 encoder-bench: $(ENCODER_BUILD)/encoder_tb.vvp
 	$(VVP) -n $<
@@ -25,10 +35,16 @@ encoder-force:
 $(ENCODER_BUILD):
 	mkdir -p $@
 
-# DEVICE TABLES
-PYTHON ?= python3
+# CONVERTER
+# the whole macro converting a 128-sample ramp at one corner, typical unless CORNER is given
+ramp: rtl
+	$(SIGNOFF) sim signoff/quafold.toml ramp --corner $(CORNER) --out build/ramp-$(CORNER)
 
-.PHONY: ft
+# TESTS
+test: pytest signoff
 
-ft:
-	$(PYTHON) -m quafold.ft
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

@@ -41,8 +41,9 @@ CDOVR ovr 0 10f
 CDUNR unr 0 10f
 CDCLK dclk 0 10f
 
-.nodeset v(xdut.tp0)={vdd-1.3} v(xdut.tn0)={vdd-1.3}
-.options method=gear reltol=1e-4
+.nodeset v(xdut.xana.tp0)={vdd-1.3} v(xdut.xana.tn0)={vdd-1.3} v(xdut.xana.nb)=1.06 v(xdut.xana.xbias.vbg)=1.04
+* KLU needs the shunts to get through the operating point; it cut the step time by a third
+.options method=gear reltol=1e-4 klu rshunt=1e9
 .tran 2p 142n 0 5p
 
 .meas tran ivcc avg i(VCC) from=6n to=134n
@@ -52,8 +53,8 @@ CDCLK dclk 0 10f
 save i(vcc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)
 run
 wrdata ramp_out.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)
-echo vddl_used = $&vddl
 rusage time
-rusage totiter
 rusage accept
+* batch mode would run the netlist's analysis again after this block
+quit
 .endc

@@ -1,6 +1,7 @@
 """Codes of the transistor-level ramp: missing codes and samples out of order."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -52,6 +53,15 @@ def count_errors(words):
     return missing, sparkle
 
 
+def effort(log):
+    """The transient's CPU seconds and accepted steps, which ngspice's rusage wrote into the run's log."""
+    seconds = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
+    steps = re.findall(r"Accepted timepoints = (\d+)", log)
+    if not seconds or not steps:
+        raise SystemExit("ramp_codes: the run's log holds no rusage lines for its CPU time and steps")
+    return float(seconds[-1]), int(steps[-1])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
@@ -65,6 +75,9 @@ def main():
     if len(words) < RAMP_SAMPLES:
         raise SystemExit(f"ramp_codes: only {len(words)} words after reset, the ramp has {RAMP_SAMPLES}")
     missing, sparkle = count_errors(words)
+    seconds, steps = effort((folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else "")
+    print("cpu_s = %.1f" % seconds)
+    print("accepted_steps = %d" % steps)
     print("words = %d" % len(words))
     print("codes = " + " ".join("x" if word is None else str(word) for word in words))
     print("missing_codes = %d" % missing)

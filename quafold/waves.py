@@ -31,7 +31,7 @@ def rising_crossings(time, signal, level):
 
 def zero_crossings(x, y):
     """Sweep values where y changes sign, linearly interpolated, with the sign of the slope (+1 rising)."""
-    sign = np.sign(y)
-    index = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    high = y >= 0
+    index = np.nonzero(high[:-1] != high[1:])[0]
     x0, x1, y0, y1 = x[index], x[index + 1], y[index], y[index + 1]
     return x0 - y0 * (x1 - x0) / (y1 - y0), np.sign(y1 - y0)

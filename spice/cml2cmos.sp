@@ -5,21 +5,13 @@
 xrlp INP VSS VSS rppd w=1u l=4.51u
 xrln INN VSS VSS rppd w=1u l=4.51u
 
-* INPUT STAGE
-* Degenerated PMOS inputs take the ground-referred levels without a shift. Neither side
-* switches off, so no mirror node has to discharge through its own subthreshold current.
-xrsa VDDL SA VSS rppd w=1u l=19.2u
-xrsb VDDL SB VSS rppd w=1u l=19.2u
-xmpa DA INN SA VDDL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpb DB INP SB VDDL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmna DA DA VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnb DB DB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 * CURRENT COMPARISON
-* Y falls when the INP current wins
-xmnc C DB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpc C C VDDL VDDL sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpy Y C VDDL VDDL sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Each lv PMOS sees VDDL less its load level, so the one on the quieter load conducts
+* several times more. Y compares the INP side's PMOS with a mirror of the INN side's and
+* falls when the INP current wins. Neither side switches off, which keeps the mirror fast.
+xmpa DA INN VDDL VDDL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmna DA DA VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpy Y INP VDDL VDDL sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmny Y DA VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * OUTPUT INVERTER

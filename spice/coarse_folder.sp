@@ -24,19 +24,18 @@ CWN OUTN VSS 15f
 * preamp
 XQ1 PA INA EA VSS npn13G2 Nx=1               ; 0.1 mA a side; its 4 LSB offset budget needs no more
 XQ2 PB INB EB VSS npn13G2 Nx=1
-XRE EA EB VSS rppd w=2u l=6.73u               ; 900 ohm, same 8 LSB linear range as the fine stage
-XS1 EA NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XS2 EB NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=1 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XREA EA TPRE VSS rppd w=2u l=0.894u             ; 150 ohm a side: steered fully 6 LSB out, since only the sign is used
+XREB EB TPRE VSS rppd w=2u l=0.894u
+XS1 TPRE NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XRS VCC PT VSS rppd w=2u l=34.7u              ; 4.5 k, the fine stage's 0.9 V drop
 XRA PT PA VSS rppd w=2u l=7.5u                ; 1 k, +-0.2 V
 XRB PT PB VSS rppd w=2u l=7.5u
 
 * folding pair
-XQ3 OUTA PB FA VSS npn13G2 Nx=1               ; 0.2 mA a side
-XQ4 OUTB PA FB VSS npn13G2 Nx=1
-XRF FA FB VSS rppd w=2u l=4.39u               ; 600 ohm
-XS3 FA NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XS4 FB NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+* not degenerated: a degeneration drop would lift the off device's VCE past 1.5 V at fast_hot
+XQ3 OUTA PB TFOLD VSS npn13G2 Nx=1            ; 0.2 mA a side
+XQ4 OUTB PA TFOLD VSS npn13G2 Nx=1
+XS2 TFOLD NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
 * wire loads
 CWA PA VSS 5f

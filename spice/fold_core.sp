@@ -16,33 +16,34 @@ XF1A TAPP1 TAPN15 M4 M20 VCC VSS NB fold_core_stage
 XF1B TAPP5 TAPN11 M20 M4 VCC VSS NB fold_core_stage
 XF1C TAPP9 TAPN7 M4 M20 VCC VSS NB fold_core_stage
 XF1D TAPP13 TAPN3 M20 M4 VCC VSS NB fold_core_stage
-* dummy held on by the string's own 0.25 V, so the even folder swings about zero
-XF1X TAPP4 TAPP12 M20 M4 VCC VSS NB fold_core_stage
+* dummy held on by the string's own 0.25 V, so the even folder swings about zero; taps near the top
+* keep its off device's VCE under 1.5 V at fast_hot
+XF1X TAPP0 TAPP8 M20 M4 VCC VSS NB fold_core_stage
 
 * FOLDER F2, PAIRS AT X = 8 24 40 56
 XF2A TAPP2 TAPN14 M8 M24 VCC VSS NB fold_core_stage
 XF2B TAPP6 TAPN10 M24 M8 VCC VSS NB fold_core_stage
 XF2C TAPP10 TAPN6 M8 M24 VCC VSS NB fold_core_stage
 XF2D TAPP14 TAPN2 M24 M8 VCC VSS NB fold_core_stage
-XF2X TAPN4 TAPN12 M24 M8 VCC VSS NB fold_core_stage
+XF2X TAPN0 TAPN8 M24 M8 VCC VSS NB fold_core_stage
 
 * FOLDER F3, PAIRS AT X = 12 28 44 60
 XF3A TAPP3 TAPN13 M12 M28 VCC VSS NB fold_core_stage
 XF3B TAPP7 TAPN9 M28 M12 VCC VSS NB fold_core_stage
 XF3C TAPP11 TAPN5 M12 M28 VCC VSS NB fold_core_stage
 XF3D TAPP15 TAPN1 M28 M12 VCC VSS NB fold_core_stage
-XF3X TAPP5 TAPP13 M28 M12 VCC VSS NB fold_core_stage
+XF3X TAPP1 TAPP9 M28 M12 VCC VSS NB fold_core_stage
 
 * FOLDER LOADS
-* 400 ohm x 0.6 mA gives +-0.24 V of folded swing; five tails share the pair of loads
-XL0P VCC M0 VSS rppd w=2u l=2.84u
-XL0N VCC M16 VSS rppd w=2u l=2.84u
-XL1P VCC M4 VSS rppd w=2u l=2.84u
-XL1N VCC M20 VSS rppd w=2u l=2.84u
-XL2P VCC M8 VSS rppd w=2u l=2.84u
-XL2N VCC M24 VSS rppd w=2u l=2.84u
-XL3P VCC M12 VSS rppd w=2u l=2.84u
-XL3N VCC M28 VSS rppd w=2u l=2.84u
+* 240 ohm x 1 mA gives +-0.24 V of folded swing; five tails share the pair of loads, low for bandwidth
+XL0P VCC M0 VSS rppd w=2u l=1.59u
+XL0N VCC M16 VSS rppd w=2u l=1.59u
+XL1P VCC M4 VSS rppd w=2u l=1.59u
+XL1N VCC M20 VSS rppd w=2u l=1.59u
+XL2P VCC M8 VSS rppd w=2u l=1.59u
+XL2N VCC M24 VSS rppd w=2u l=1.59u
+XL3P VCC M12 VSS rppd w=2u l=1.59u
+XL3N VCC M28 VSS rppd w=2u l=1.59u
 
 * INTERPOLATION RING
 * R1 R2 R2 R1 between folder outputs; equal values interpolate the near-triangular folds linearly
@@ -99,20 +100,20 @@ CWF3N M28 VSS 20f
 * 8 LSB of linear range from 450 ohm x 0.2 mA, set by resistors and V/R tails, not by VT
 XQ1 PA INA EA VSS npn13G2 Nx=1               ; 0.2 mA a side, below peak fT for low base current
 XQ2 PB INB EB VSS npn13G2 Nx=1
-XRE EA EB VSS rppd w=2u l=3.23u               ; 450 ohm between split tails, no DC drop
-XS1 EA NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XS2 EB NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XREA EA TPRE VSS rppd w=2u l=1.48u              ; 225 ohm a side; one tail, so sink mismatch adds no offset
+XREB EB TPRE VSS rppd w=2u l=1.48u
+XS1 TPRE NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XRS VCC PT VSS rppd w=2u l=17.2u              ; 2.25 k shared drop, 0.9 V, keeps the folding pair's VCE under 1.5 V
 XRA PT PA VSS rppd w=2u l=3.62u               ; 500 ohm, +-0.2 V into the folding pair
 XRB PT PB VSS rppd w=2u l=3.62u
 
 * folding pair
-* 400 ohm between emitters keeps it linear over the preamp's full swing
-XQ3 OUTA PB FA VSS npn13G2 Nx=1               ; 0.3 mA a side
+* 240 ohm between emitters keeps it linear over most of the preamp's swing
+XQ3 OUTA PB FA VSS npn13G2 Nx=1               ; 0.5 mA a side
 XQ4 OUTB PA FB VSS npn13G2 Nx=1
-XRF FA FB VSS rppd w=2u l=2.84u
-XS3 FA NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=3 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XS4 FB NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=3 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XRFA FA TFOLD VSS rppd w=2u l=0.66u           ; 120 ohm a side
+XRFB FB TFOLD VSS rppd w=2u l=0.66u
+XS2 TFOLD NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
 * wire loads
 CWA PA VSS 5f

@@ -1,4 +1,11 @@
 .subckt quafold VCC VDDL VSS INP INN CLKP CLKN RST_N D0 D1 D2 D3 D4 D5 OVR UNR DCLK
+XANA VCC VDDL VSS INP INN CLKP CLKN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK quafold_analog
+XENC C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK RST_N
++ D0 D1 D2 D3 D4 D5 OVR UNR VDDL VSS encoder_cosim
+.ends quafold
+
+* the converter up to the encoder's inputs
+.subckt quafold_analog VCC VDDL VSS INP INN CLKP CLKN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK
 
 * BIAS
 XBIAS VCC VSS NB bias
@@ -17,11 +24,12 @@ XCORE TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16
 
 * COARSE FOLDERS
 * Z crosses at x = 32; its second stage is held off by the string's own drop
-XZ TP8 TN8 TP12 TP4 TP4 TP12 ZP ZN VCC VSS NB coarse_folder
+* dummies and held stages sit near the string tops, which keeps their off devices under 1.5 V of VCE
+XZ TP8 TN8 TP8 TP0 TP0 TP8 ZP ZN VCC VSS NB coarse_folder
 * K is high between x = 24 and 40
-XK TP6 TN10 TP10 TN6 TP4 TP12 KP KN VCC VSS NB coarse_folder
+XK TP6 TN10 TP10 TN6 TN0 TN8 KP KN VCC VSS NB coarse_folder
 * OU is high below x = 4 and above x = 60, so its comparator takes the outputs crossed
-XOU TP1 TN15 TP15 TN1 TP4 TP12 OUP OUN VCC VSS NB coarse_folder
+XOU TP1 TN15 TP15 TN1 TP1 TP9 OUP OUN VCC VSS NB coarse_folder
 
 * CLOCK
 XCLK CLKP CLKN CKP0 CKP1 CKP2 CKP3 CKP4 CKP5 CKP6 CKP7 CKP8 CKP9 CKP10 CKP11 CKP12 CKP13 CKP14 CKP15 CKP16 CKP17 CKP18
@@ -72,10 +80,7 @@ XLOU CPOU CNOU OU VDDL VSS cml2cmos
 * the replica's outputs enter crossed, so DCLK is the inverted clock and rises mid-window
 XLD DOUTN DOUTP DCLK VDDL VSS cml2cmos
 
-* ENCODER
-XENC C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK RST_N
-+ D0 D1 D2 D3 D4 D5 OVR UNR VDDL VSS encoder_cosim
-.ends quafold
+.ends quafold_analog
 
 * BLOCKS
 .include bias.sp

@@ -70,3 +70,12 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("0 1 0 2\n1e-9 1 1e-9 3\n")
     with pytest.raises(SystemExit):
         read_wrdata(path, 3)
+
+
+def test_effort_read_from_rusage_lines():
+    from quafold.ramp_codes import effort
+
+    log = "Total analysis time (seconds) = 12.5\nAccepted timepoints = 2770\nTotal analysis time (seconds) = 99.2\n"
+    assert effort(log) == (99.2, 2770)
+    with pytest.raises(SystemExit):
+        effort("no rusage here")

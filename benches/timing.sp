@@ -1,0 +1,158 @@
+comparator timing bench
+* One comparator and the DCLK replica, each through its cml2cmos, on the real clock buffer
+* with the other slots loaded by idle comparators. Two 0.1 mV decisions of opposite sign
+* come first, then three alternating full-scale ones, so the data change after both slow
+* and fast regeneration. Setup is taken from the last data crossing after a slow decision
+* to the next DCLK rising edge, hold from a DCLK rising edge to the data change after the
+* following fast decision.
+*
+* The slow decisions come before any full-scale sample on purpose. A full-scale sample
+* heats one preamp transistor, and with the 4.9 ns thermal time constant of the HBT model
+* the following sample sees up to 0.2 mV of offset in favour of the previous decision. The
+* first sample is only -0.5 mV for the same reason: the operating point holds it forever.
+
+* SUPPLIES
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+
+* BIAS
+* Stands in for the bias block: 1.2 V over an rppd resistor sets 100 uA at tt and tracks
+* 1/R, mirrored into a unit sink diode that drives NB.
+vref vr 0 1.2
+xrref vr ra 0 rppd w=1u l=46.3u
+vam ra 0 0
+fnb vcc nb vam 1
+xmnb nb nb 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
+* CLOCK
+* 1 GHz, common mode VCC - 0.4 V, 0.2 V a side, 30 ps edges, 50 ohm per side
+vclkp clkp0 0 pulse({vdd-0.6} {vdd-0.2} 0.5n 30p 30p 470p 1n)
+vclkn clkn0 0 pulse({vdd-0.2} {vdd-0.6} 0.5n 30p 30p 470p 1n)
+rclkp clkp0 clkp 50
+rclkn clkn0 clkn 50
+xcb clkp clkn ckp0 ckp1 ckp2 ckp3 ckp4 ckp5 ckp6 ckp7 ckp8 ckp9 ckp10 ckp11 ckp12 ckp13 ckp14 ckp15 ckp16 ckp17 ckp18 ckn0 ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 ckn8 ckn9 ckn10 ckn11 ckn12 ckn13 ckn14 ckn15 ckn16 ckn17 ckn18 doutp doutn vcc 0 nb clock_buffer
+xld doutn doutp dclk vddl 0 cml2cmos
+
+* INPUT
+* -0.5 mV, then +0.1 mV, -0.1 mV, +500 mV, -500 mV and +500 mV, sample k latched at the
+* edge near k + 0.56 ns. Each change comes just after a latching edge.
+vinp inp0 0 pwl(0 {vdd-0.45025} 0.6n {vdd-0.45025} 0.63n {vdd-0.45+5e-05} 1.6n {vdd-0.45+5e-05} 1.63n {vdd-0.45-5e-05} 2.6n {vdd-0.45-5e-05} 2.63n {vdd-0.45+0.25} 3.6n {vdd-0.45+0.25} 3.63n {vdd-0.45-0.25} 4.6n {vdd-0.45-0.25} 4.63n {vdd-0.45+0.25} 6.6n {vdd-0.45+0.25})
+vinn inn0 0 pwl(0 {vdd-0.44975} 0.6n {vdd-0.44975} 0.63n {vdd-0.45-5e-05} 1.6n {vdd-0.45-5e-05} 1.63n {vdd-0.45+5e-05} 2.6n {vdd-0.45+5e-05} 2.63n {vdd-0.45-0.25} 3.6n {vdd-0.45-0.25} 3.63n {vdd-0.45+0.25} 4.6n {vdd-0.45+0.25} 4.63n {vdd-0.45-0.25} 6.6n {vdd-0.45-0.25})
+rinp inp0 inp 200
+rinn inn0 inn 200
+
+* DEVICE UNDER TEST
+xc0 inp inn ckp0 ckn0 outp0 outn0 vcc 0 nb comparator
+xl0 outp0 outn0 data vddl 0 cml2cmos
+
+* IDLE COMPARATORS
+vqp qp0 0 {vdd-0.44}
+vqn qn0 0 {vdd-0.46}
+rqp qp0 qp 20
+rqn qn0 qn 20
+xc1 qp qn ckp1 ckn1 op1 on1 vcc 0 nb comparator
+xl1 op1 on1 o1 vddl 0 cml2cmos
+xc2 qp qn ckp2 ckn2 op2 on2 vcc 0 nb comparator
+xl2 op2 on2 o2 vddl 0 cml2cmos
+xc3 qp qn ckp3 ckn3 op3 on3 vcc 0 nb comparator
+xl3 op3 on3 o3 vddl 0 cml2cmos
+xc4 qp qn ckp4 ckn4 op4 on4 vcc 0 nb comparator
+xl4 op4 on4 o4 vddl 0 cml2cmos
+xc5 qp qn ckp5 ckn5 op5 on5 vcc 0 nb comparator
+xl5 op5 on5 o5 vddl 0 cml2cmos
+xc6 qp qn ckp6 ckn6 op6 on6 vcc 0 nb comparator
+xl6 op6 on6 o6 vddl 0 cml2cmos
+xc7 qp qn ckp7 ckn7 op7 on7 vcc 0 nb comparator
+xl7 op7 on7 o7 vddl 0 cml2cmos
+xc8 qp qn ckp8 ckn8 op8 on8 vcc 0 nb comparator
+xl8 op8 on8 o8 vddl 0 cml2cmos
+xc9 qp qn ckp9 ckn9 op9 on9 vcc 0 nb comparator
+xl9 op9 on9 o9 vddl 0 cml2cmos
+xc10 qp qn ckp10 ckn10 op10 on10 vcc 0 nb comparator
+xl10 op10 on10 o10 vddl 0 cml2cmos
+xc11 qp qn ckp11 ckn11 op11 on11 vcc 0 nb comparator
+xl11 op11 on11 o11 vddl 0 cml2cmos
+xc12 qp qn ckp12 ckn12 op12 on12 vcc 0 nb comparator
+xl12 op12 on12 o12 vddl 0 cml2cmos
+xc13 qp qn ckp13 ckn13 op13 on13 vcc 0 nb comparator
+xl13 op13 on13 o13 vddl 0 cml2cmos
+xc14 qp qn ckp14 ckn14 op14 on14 vcc 0 nb comparator
+xl14 op14 on14 o14 vddl 0 cml2cmos
+xc15 qp qn ckp15 ckn15 op15 on15 vcc 0 nb comparator
+xl15 op15 on15 o15 vddl 0 cml2cmos
+xc16 qp qn ckp16 ckn16 op16 on16 vcc 0 nb comparator
+xl16 op16 on16 o16 vddl 0 cml2cmos
+xc17 qp qn ckp17 ckn17 op17 on17 vcc 0 nb comparator
+xl17 op17 on17 o17 vddl 0 cml2cmos
+xc18 qp qn ckp18 ckn18 op18 on18 vcc 0 nb comparator
+xl18 op18 on18 o18 vddl 0 cml2cmos
+
+.control
+save v(ckp0) v(ckn0) v(data) v(dclk) v(vddl)
+tran 1p 6.3n
+
+let ckd = v(ckp0) - v(ckn0)
+let vmid = 0.5*v(vddl)[0]
+
+* latching edges at the comparator
+let e2 = -1
+let e3 = -1
+let e4 = -1
+let e5 = -1
+let e6 = -1
+meas tran e2 when ckd=0 rise=1 from=1.4n
+meas tran e3 when ckd=0 rise=1 from=2.4n
+meas tran e4 when ckd=0 rise=1 from=3.4n
+meas tran e5 when ckd=0 rise=1 from=4.4n
+meas tran e6 when ckd=0 rise=1 from=5.4n
+if e2 < 0 or e3 < 0 or e4 < 0 or e5 < 0 or e6 < 0
+  echo "error: a latching edge was not found"
+  quit 1
+end
+
+* setup after the slow decisions, +0.1 mV at the second edge and -0.1 mV at the third
+let w2 = e2 + 0.95e-9
+let w3 = e3 + 0.95e-9
+let settle2 = -1
+let settle3 = -1
+let dclk2 = -1
+let dclk3 = -1
+meas tran settle2 when v(data)=$&vmid cross=LAST from=$&e2 to=$&w2
+meas tran settle3 when v(data)=$&vmid cross=LAST from=$&e3 to=$&w3
+if settle2 < 0 or settle3 < 0
+  echo "error: the data did not change after a slow decision"
+  quit 1
+end
+meas tran dclk2 when v(dclk)=$&vmid rise=1 from=$&settle2
+meas tran dclk3 when v(dclk)=$&vmid rise=1 from=$&settle3
+if dclk2 < 0 or dclk3 < 0
+  echo "error: no DCLK rising edge after the data settled"
+  quit 1
+end
+let setup_ps = min(dclk2 - settle2, dclk3 - settle3)*1e12
+
+* hold before the fast data changes at the fourth, fifth and sixth edges
+let b4 = e4 - 0.9e-9
+let b5 = e5 - 0.9e-9
+let b6 = e6 - 0.9e-9
+let change4 = -1
+let change5 = -1
+let change6 = -1
+let rise4 = -1
+let rise5 = -1
+let rise6 = -1
+meas tran change4 when v(data)=$&vmid cross=1 from=$&e4
+meas tran change5 when v(data)=$&vmid cross=1 from=$&e5
+meas tran change6 when v(data)=$&vmid cross=1 from=$&e6
+meas tran rise4 when v(dclk)=$&vmid rise=1 from=$&b4
+meas tran rise5 when v(dclk)=$&vmid rise=1 from=$&b5
+meas tran rise6 when v(dclk)=$&vmid rise=1 from=$&b6
+if change4 < 0 or change5 < 0 or change6 < 0 or rise4 < 0 or rise5 < 0 or rise6 < 0
+  echo "error: a data change or DCLK edge around a fast decision was not found"
+  quit 1
+end
+let hold_ps = min(change4 - rise4, min(change5 - rise5, change6 - rise6))*1e12
+
+print setup_ps hold_ps
+.endc
+.end

@@ -1,0 +1,102 @@
+"""Ring check: the interpolation ring's node voltages from its equations, with each node's base current,
+against the operating point.
+
+Between two folder outputs V(4k) and V(4k+4) the ring has segments r0 r1 r2 r3 and three nodes, each
+losing its comparator's base current i1 i2 i3. With j the current leaving V(4k),
+    V(4k) - V(4k+4) = r0 j + r1 (j - i1) + r2 (j - i1 - i2) + r3 (j - i1 - i2 - i3),
+and each node lies one segment's drop below the last. With equal base currents this is the set in
+section 4.E of the SiGe HBT paper, whose differential outputs lose the base-current terms."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from quafold import deck, frontend
+from quafold.waves import read_wrdata
+
+POINTS = [10.3, 30.25, 50.2]
+SEGMENT = re.compile(r"(?im)^XR(\d+)\s+M(\d+)\s+M(\d+)\s+\S+\s+rppd\s+w=(\S+)\s+l=(\S+)")
+
+
+def ring_segments(text):
+    """The 32 ring resistors of fold_core as (w, l), in ring order from M0."""
+    found = {}
+    for index, start, end, width, length in SEGMENT.findall(text):
+        if int(end) != (int(start) + 1) % 32:
+            raise ValueError(f"ring resistor XR{index} joins M{start} to M{end}, not its neighbour")
+        found[int(start)] = (width, length)
+    if sorted(found) != list(range(32)):
+        raise ValueError(f"fold_core's ring has segments from {sorted(found)}, not all 32")
+    return [found[n] for n in range(32)]
+
+
+def predict(taps, segments, base):
+    """Node voltages of the 32-node ring from the eight folder outputs (nodes 4k), the 32 segment resistances
+    (segment n joins node n to n + 1) and the current each node loses to its comparator."""
+    volts = np.zeros(32)
+    for k in range(8):
+        start = 4 * k
+        r = [segments[(start + n) % 32] for n in range(4)]
+        i = [base[(start + n) % 32] for n in (1, 2, 3)]
+        drop = taps[k] - taps[(k + 1) % 8]
+        j = (drop + r[1] * i[0] + r[2] * (i[0] + i[1]) + r[3] * (i[0] + i[1] + i[2])) / sum(r)
+        volts[start] = taps[k]
+        current = j
+        for n in (1, 2, 3):
+            volts[start + n] = volts[start + n - 1] - r[n - 1] * current
+            current -= i[n - 1]
+    return volts
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        drawn = ring_segments((deck.ROOT / "spice" / "fold_core.sp").read_text())
+    except ValueError as error:
+        raise SystemExit(f"ring: {error}") from None
+    # the equations hold the ring to its plan, R1 R2 R2 R1 between folder outputs, taken from the first interval
+    segments = [drawn[0], drawn[1], drawn[1], drawn[0]] * 8
+    shapes = sorted(set(segments))
+    replicas = "\n".join(f"VRR{n} rr{n} 0 1\nXRR{n} rr{n} 0 0 rppd w={w} l={l}" for n, (w, l) in enumerate(shapes))
+    nodes = [f"v(xdut.m{m})" for m in range(32)]
+    base = [f"@q.xdut.xc{m % 16}.{'xq1' if m < 16 else 'xq2'}.qnpn13g2[ib]" for m in range(32)]
+    # a name followed by a parenthesis reads as a function call to ngspice, so the currents go first
+    ohms = [f"i(VRR{n})" for n in range(len(shapes))]
+    saved = ohms + nodes + base
+    body = frontend.STIMULUS + replicas + f"""
+.control
+save all {' '.join(base)}
+dc VX {POINTS[0]} {POINTS[-1]} {(POINTS[-1] - POINTS[0]) / (len(POINTS) - 1)}
+wrdata ring_points.txt {' '.join(saved)}
+.endc
+"""
+    deck.run("ring", deck.assemble("quafold ring: equations against the operating point", body))
+    table = read_wrdata(folder / "ring_points.txt", len(saved))
+    count = len(shapes)
+    resistance = {shape: -1 / np.array(column) for shape, column in zip(shapes, table[1:1 + count])}
+    measured = np.array(table[1 + count:33 + count]).T
+    currents = np.array(table[33 + count:65 + count]).T
+    worst, worst_differential, sag, sag_differential = 0.0, 0.0, 0.0, 0.0
+    for point in range(len(table[0])):
+        segment_ohms = [resistance[shape][point] for shape in segments]
+        # ngspice's ib is the current into the base, which the ring node loses
+        predicted = predict(measured[point][::4], segment_ohms, currents[point])
+        worst = max(worst, np.max(np.abs(predicted - measured[point])))
+        differential = (predicted[:16] - predicted[16:]) - (measured[point][:16] - measured[point][16:])
+        worst_differential = max(worst_differential, np.max(np.abs(differential)))
+        plain = predict(measured[point][::4], segment_ohms, np.zeros(32))
+        sag = max(sag, np.max(np.abs(plain - measured[point])))
+        sag_differential = max(sag_differential, np.max(np.abs((plain[:16] - plain[16:]) - (measured[point][:16] - measured[point][16:]))))
+        print(f"at x {table[0][point]:.2f} the base currents run from {1e6 * np.min(currents[point]):.2f} to {1e6 * np.max(currents[point]):.2f} uA")
+    # without the base-current terms the same equations miss by this much
+    print("sag_without_base_current_mv = %.4f" % (1e3 * sag))
+    print("differential_sag_without_base_current_mv = %.4f" % (1e3 * sag_differential))
+    print("node_error_mv = %.6f" % (1e3 * worst))
+    print("differential_error_mv = %.6f" % (1e3 * worst_differential))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+"""Stress bench: every npn13G2's peak collector-emitter voltage in a short converting transient, and every
+sg13_lv terminal's static level at both input extremes and in both clock states."""
+
+import re
+import sys
+
+from quafold import deck, netlist
+from quafold.frontend import LSB
+
+OUTPUTS = " ".join(f"c{m}" for m in range(16)) + " z k ou dclk"
+# a full-scale sine at the stretch row's 490.2 MHz for the peaks; DC states for the lv levels
+STATES = {"low_clock_high": (-33, 1), "low_clock_low": (-33, -1), "high_clock_high": (33, 1), "high_clock_low": (33, -1)}
+
+STIMULUS = f"""
+.param cm={{vdd-0.4}}
+VCC vcc 0 {{vdd}}
+VDDL vddl 0 {{vddl}}
+VINP inp_src 0 DC {{cm}} SIN({{cm}} {{33*{LSB / 2}}} 490.2meg)
+VINN inn_src 0 DC {{cm}} SIN({{cm}} {{-33*{LSB / 2}}} 490.2meg)
+RINP inp_src inp 50
+RINN inn_src inn 50
+VCLKP clkp_src 0 DC {{cm-0.2}} PULSE({{cm-0.2}} {{cm+0.2}} 0.485n 30p 30p 470p 1n)
+VCLKN clkn_src 0 DC {{cm+0.2}} PULSE({{cm+0.2}} {{cm-0.2}} 0.485n 30p 30p 470p 1n)
+RCLKP clkp_src clkp 50
+RCLKN clkn_src clkn 50
+XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS} quafold_analog
+.nodeset v(xdut.tp0)={{vdd-1.3}} v(xdut.tn0)={{vdd-1.3}} v(xdut.nb)=1.06 v(xdut.xbias.vbg)=1.04
+.options method=gear reltol=1e-4
+.tran 2p 8n 0 5p
+"""
+
+
+def devices():
+    text = deck.environment_file("SIGNOFF_NETLIST").read_text() + "\n" + deck.top_level()
+    nets = ["vcc", "vddl", "0", "inp", "inn", "clkp", "clkn"] + OUTPUTS.split()
+    return netlist.flatten(text, "quafold_analog", "xdut", nets)
+
+
+def main():
+    found = devices()
+    npn = [(path, nodes) for path, model, nodes in found if model == "npn13g2"]
+    lv = sorted({node for _, model, nodes in found if model.startswith("sg13_lv") for node in nodes.values() if node != "0"})
+    if not npn or not lv:
+        raise SystemExit(f"stress: found {len(npn)} npn13G2 and {len(lv)} sg13_lv terminals under the top; expected both")
+    vdd, _ = deck.corner_parameters()
+    lines = [".control", "run"]
+    for n, (path, nodes) in enumerate(npn):
+        lines += [f"let vce{n} = v({nodes['c']}) - v({nodes['e']})", f"meas tran peak_vce{n} max vce{n}", f"meas tran low_vce{n} min vce{n}"]
+    for state, (x, clock) in STATES.items():
+        lines += [f"alter VINP dc = {vdd - 0.4 + x * LSB / 2}", f"alter VINN dc = {vdd - 0.4 - x * LSB / 2}",
+                  f"alter VCLKP dc = {vdd - 0.4 + 0.2 * clock}", f"alter VCLKN dc = {vdd - 0.4 - 0.2 * clock}", "op"]
+        lines += [f"let lv{n}_{state} = v({node})" for n, node in enumerate(lv)]
+        lines += [f"print lv{n}_{state}" for n in range(len(lv))]
+    lines.append(".endc")
+    log = deck.run("stress", deck.assemble("quafold stress: peak VCE and lv terminal levels", STIMULUS + "\n".join(lines)))
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(peak_vce\d+|low_vce\d+|lv\d+_\w+)\s*=\s*(\S+)", log)}
+    expected = 2 * len(npn) + len(lv) * len(STATES)
+    if len(values) != expected:
+        raise SystemExit(f"stress: {len(values)} of {expected} measures came back; see stress.log")
+    peaks = [(values[f"peak_vce{n}"], path) for n, (path, _) in enumerate(npn)]
+    levels = [(max(values[f"lv{n}_{state}"] for state in STATES), node) for n, node in enumerate(lv)]
+    lows = [(values[f"low_vce{n}"], path) for n, (path, _) in enumerate(npn)]
+    vce, where = max(peaks)
+    lowest, low_where = min(lows)
+    level, node = max(levels)
+    print(f"npn_devices = {len(npn)}")
+    print(f"lv_terminals = {len(lv)}")
+    print(f"worst VCE at {where}")
+    print(f"lowest VCE at {low_where}")
+    print(f"worst lv terminal at {node}")
+    print("max_vce_v = %.4f" % vce)
+    print("min_vce_v = %.4f" % lowest)
+    print("max_lv_terminal_v = %.4f" % level)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+# Quafold
+
+Quafold is a 6-bit, 1 GS/s folding and interpolating ADC hard macro for IHP SG13G2, the digitizer in the
+receive path of an optical-link chip. It converts a 1.0 Vpp differential input with four cascaded-pair
+folders (folding factor 4), a resistor interpolation ring that makes sixteen phases from four, nineteen
+master-slave CML comparators and a pipelined Gray-code encoder. Production trim of the four folder offsets
+is to hold static linearity to half an LSB; the trim is not built yet.
+
+```
+INP,INN -> input followers -> differential rppd strings -> 17 taps -+-> fine folders F0..F3 -> ring -> 16 comparators -+
+                                                                     +-> coarse folders Z, K, OU --------> 3 comparators ---+
+CLKP,CLKN -> clock receiver and CML tree -> master-slave latches -> hv PMOS outputs -> CML-to-CMOS (VDDL) --------------+-> encoder -> D[5:0], OVR, UNR, DCLK
+bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VCC | supply | 3.0 to 3.6 V | analog supply |
+| VDDL | supply | 1.08 to 1.32 V | level shifters, converters and encoder |
+| VSS | supply | 0 V | one ground |
+| INP, INN | in | VCC - 0.4 V common mode, 1.0 Vpp differential | analog input, high impedance |
+| CLKP, CLKN | in | VCC - 0.4 V common mode, 0.8 Vpp differential | 1 GHz sample clock; samples on CLKP rising |
+| RST_N | in | VDDL CMOS | encoder reset, active low |
+| D[5:0] | out | VDDL CMOS | Gray code, five DCLK cycles after the sample |
+| OVR, UNR | out | VDDL CMOS | over and under range; D holds 63 or 0 |
+| DCLK | out | VDDL CMOS | data clock, the inverted sample clock through a replica of the data path |
+
+The trim pins TRIM0..TRIM3[3:0] come with the trim.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Set-up, once:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
+export PATH=$PWD/.venv/bin:$PATH
+```
+
+`make ramp` runs the whole macro at typical, transistors and encoder together, converting a 128-sample
+ramp through 50 ohm at 1 GS/s (`CORNER=slow_cold` picks another corner). `make test` runs the Python tests,
+then `signoff run` on every configuration in `signoff/`. `make ft` rebuilds the npn13G2 tables in `doc/ft/`.
+
+The project needs `signoff`, the sign-off tool installed on the design machines, beside ngspice 45 (with
+d_cosim), Icarus Verilog and Python 3.11. Only a run whose last line is SIGNOFF PASS is signed off. Items not
+met yet stand in `signoff/pending` with their reason and best figure, and a run with open items ends in
+SIGNOFF OPEN.
+
+## Layout of the project
+
+| Path | Holds |
+|---|---|
+| `spice/` | one block a file, and the top `quafold.sp` |
+| `rtl/` | the encoder |
+| `benches/` | ngspice decks, the encoder's Icarus bench and its d_cosim hook |
+| `quafold/` | Python: device tables, measurements of the command benches |
+| `signoff/` | the configuration, the locked limits and the open items |
+| `doc/` | design review, design notes, device tables |
+| `tests/` | pytest cases and planted faults |
