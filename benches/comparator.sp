@@ -18,6 +18,10 @@ vam ra 0 0
 fnb vcc nb vam 1
 xmnb nb nb 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
+* Without a starting value for NB the operating point search begins with every sink off and
+* every HBT at zero current, where the self-heating model returns NaN and the search fails.
+.nodeset v(nb)=1.1
+
 * CLOCK
 * 1 GHz, common mode VCC - 0.4 V, 0.2 V a side, 30 ps edges, 50 ohm per side
 vclkp clkp0 0 pulse({vdd-0.6} {vdd-0.2} 0.5n 30p 30p 470p 1n)
@@ -86,6 +90,7 @@ xl18 op18 on18 o18 vddl 0 cml2cmos
 .control
 save v(ckp0) v(ckn0) v(out) v(vcc) v(vddl) v(xc0.ps) v(outp0) v(outn0)
 + v(xc0.mp) v(xc0.mn) v(xc0.eml) v(xc0.sp) v(xc0.sn) v(xc0.esl)
++ v(ckp1) v(ckn1) v(ckp2) v(ckn2) v(ckp3) v(ckn3) v(ckp4) v(ckn4) v(ckp5) v(ckn5) v(ckp6) v(ckn6) v(ckp7) v(ckn7) v(ckp8) v(ckn8) v(ckp9) v(ckn9) v(ckp10) v(ckn10) v(ckp11) v(ckn11) v(ckp12) v(ckn12) v(ckp13) v(ckn13) v(ckp14) v(ckn14) v(ckp15) v(ckn15) v(ckp16) v(ckn16) v(ckp17) v(ckn17) v(ckp18) v(ckn18)
 tran 1p 5.3n
 
 * resolve time, each sign after the opposite full-scale decision
@@ -136,8 +141,26 @@ let load_on_v = min(p_on, n_on)
 let load_off_v = max(n_off, p_off)
 let load_max_v = max(p_max, n_max)
 
+* clock skew over the 19 comparators at the edge near 2.5 ns
+let first = 1
+let last = 0
+let k = 0
+while k < 19
+  let edge = -1
+  meas tran edge when v(ckp$&k)=v(ckn$&k) rise=1 from=2.4n
+  if edge < 0
+    echo "error: no clock edge at comparator $&k"
+    quit 1
+  end
+  let first = min(first, edge)
+  let last = max(last, edge)
+  let k = k + 1
+end
+let clock_skew_ps = (last - first)*1e12
+
 print resolve_fall_ps resolve_rise_ps resolve_ps
 print tail_vsd_v min_latch_vce_v
 print load_on_v load_off_v load_max_v
+print clock_skew_ps
 .endc
 .end

@@ -41,9 +41,10 @@ CDOVR ovr 0 10f
 CDUNR unr 0 10f
 CDCLK dclk 0 10f
 
-.nodeset v(xdut.xana.tp0)={vdd-1.3} v(xdut.xana.tn0)={vdd-1.3} v(xdut.xana.nb)=1.06 v(xdut.xana.xbias.vbg)=1.04
-* KLU needs the shunts to get through the operating point; it cut the step time by a third
-.options method=gear reltol=1e-4 klu rshunt=1e9
+* the string tops and the sinks' gate follow the corner's Vbe, which moves with VCC across the corners
+.nodeset v(xdut.xana.tp0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.xana.tn0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.xana.nb)={1.44-0.117*vdd}
+* KLU needs the shunts to get through the operating point at every corner; it cut the step time by a third
+.options method=gear reltol=1e-4 klu rshunt=3e8
 .tran 2p 142n 0 5p
 
 .meas tran ivcc avg i(VCC) from=6n to=134n

@@ -24,6 +24,10 @@ vam ra 0 0
 fnb vcc nb vam 1
 xmnb nb nb 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
+* Without a starting value for NB the operating point search begins with every sink off and
+* every HBT at zero current, where the self-heating model returns NaN and the search fails.
+.nodeset v(nb)=1.1
+
 * CLOCK
 * 1 GHz, common mode VCC - 0.4 V, 0.2 V a side, 30 ps edges, 50 ohm per side
 vclkp clkp0 0 pulse({vdd-0.6} {vdd-0.2} 0.5n 30p 30p 470p 1n)

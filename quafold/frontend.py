@@ -30,7 +30,7 @@ RINN inn_src inn 50
 VCLKP clkp 0 {cm-0.2}
 VCLKN clkn 0 {cm+0.2}
 XDUT vcc vddl 0 inp inn clkp clkn %(outputs)s quafold_analog
-.nodeset v(xdut.tp0)={vdd-1.3} v(xdut.tn0)={vdd-1.3} v(xdut.nb)=1.06 v(xdut.xbias.vbg)=1.04
+.nodeset v(xdut.tp0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.tn0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.nb)={1.44-0.117*vdd}
 .options method=gear reltol=1e-4
 """ % {"half": LSB / 2, "outputs": " ".join(f"c{m}" for m in range(16)) + " z k ou dclk"}
 

@@ -7,7 +7,7 @@ from quafold.transitions import fine_transitions, linearity
 
 
 def main():
-    x, comparators = frontend.sweep("linearity", frontend.FINE, low=-2.0, high=66.0)
+    x, comparators = frontend.sweep("linearity", frontend.FINE, low=-2.0, high=66.0, step=0.5)
     try:
         levels = fine_transitions(x, comparators)
         figures = linearity(levels)

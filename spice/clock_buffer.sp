@@ -9,7 +9,7 @@ xrxp VCC XP VSS rppd w=2u l=3.72u
 xrxn VCC XN VSS rppd w=2u l=3.72u
 
 * RECEIVER FOLLOWERS
-* 1 mA each drives the bases of the four tree pairs
+* 1 mA each drives the bases of the four tree pairs, 30 fF for the route to them
 xqep VCC XP LP VSS npn13G2 Nx=2
 xqen VCC XN LN VSS npn13G2 Nx=2
 xmlp LP NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=10 as=3.4p ad=1.9p ps=21.4u pd=10.8u
@@ -20,7 +20,8 @@ cwln LN VSS 30f
 * TREE
 * Four equal branches of five loads each, the replica taking the twentieth. 1.6 mA on
 * 187 ohm gives 0.3 V of swing, and the shared 500 ohm sets the high level 0.8 V below VCC,
-* which leaves every clock transistor in the comparators 0.5 to 1 V of VCE.
+* which leaves every clock transistor in the comparators 0.6 to 1.1 V of VCE. The 40 fF
+* on each branch is its wire past five comparators.
 xrt0 VCC T0 VSS rppd w=4u l=7.57u
 xrbp0 T0 BP0 VSS rppd w=4u l=2.75u
 xrbn0 T0 BN0 VSS rppd w=4u l=2.75u
@@ -29,6 +30,7 @@ xqb0p BP0 LN EB0 VSS npn13G2 Nx=2
 xmb0 EB0 NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=16 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 cwp0 BP0 VSS 40f
 cwn0 BN0 VSS 40f
+
 xrt1 VCC T1 VSS rppd w=4u l=7.57u
 xrbp1 T1 BP1 VSS rppd w=4u l=2.75u
 xrbn1 T1 BN1 VSS rppd w=4u l=2.75u
@@ -37,6 +39,7 @@ xqb1p BP1 LN EB1 VSS npn13G2 Nx=2
 xmb1 EB1 NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=16 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 cwp1 BP1 VSS 40f
 cwn1 BN1 VSS 40f
+
 xrt2 VCC T2 VSS rppd w=4u l=7.57u
 xrbp2 T2 BP2 VSS rppd w=4u l=2.75u
 xrbn2 T2 BN2 VSS rppd w=4u l=2.75u
@@ -45,6 +48,7 @@ xqb2p BP2 LN EB2 VSS npn13G2 Nx=2
 xmb2 EB2 NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=16 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 cwp2 BP2 VSS 40f
 cwn2 BN2 VSS 40f
+
 xrt3 VCC T3 VSS rppd w=4u l=7.57u
 xrbp3 T3 BP3 VSS rppd w=4u l=2.75u
 xrbn3 T3 BN3 VSS rppd w=4u l=2.75u
@@ -66,6 +70,7 @@ xtp3 BP0 CKP3 VSS rppd w=10u l=0.48u
 xtn3 BN0 CKN3 VSS rppd w=10u l=0.48u
 xtp4 BP0 CKP4 VSS rppd w=10u l=0.48u
 xtn4 BN0 CKN4 VSS rppd w=10u l=0.48u
+
 xtp5 BP1 CKP5 VSS rppd w=10u l=0.48u
 xtn5 BN1 CKN5 VSS rppd w=10u l=0.48u
 xtp6 BP1 CKP6 VSS rppd w=10u l=0.48u
@@ -76,6 +81,7 @@ xtp8 BP1 CKP8 VSS rppd w=10u l=0.48u
 xtn8 BN1 CKN8 VSS rppd w=10u l=0.48u
 xtp9 BP1 CKP9 VSS rppd w=10u l=0.48u
 xtn9 BN1 CKN9 VSS rppd w=10u l=0.48u
+
 xtp10 BP2 CKP10 VSS rppd w=10u l=0.48u
 xtn10 BN2 CKN10 VSS rppd w=10u l=0.48u
 xtp11 BP2 CKP11 VSS rppd w=10u l=0.48u
@@ -86,6 +92,7 @@ xtp13 BP2 CKP13 VSS rppd w=10u l=0.48u
 xtn13 BN2 CKN13 VSS rppd w=10u l=0.48u
 xtp14 BP2 CKP14 VSS rppd w=10u l=0.48u
 xtn14 BN2 CKN14 VSS rppd w=10u l=0.48u
+
 xtp15 BP3 CKP15 VSS rppd w=10u l=0.48u
 xtn15 BN3 CKN15 VSS rppd w=10u l=0.48u
 xtp16 BP3 CKP16 VSS rppd w=10u l=0.48u
@@ -109,13 +116,14 @@ xrkh EXH EX VSS rppd w=0.5u l=77.7u
 xqyp YC RCP EY VSS npn13G2 Nx=1
 xqyn YC RCN EY VSS npn13G2 Nx=1
 xmy EY NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xry VCC YC VSS rppd w=1u l=9.54u
+xry VCC YC VSS rppd w=1u l=13.4u
+* 0.7 V on xry holds the dummy pair below 1.35 V of VCE
 
-* replica slave
+* replica slave, 400 uA on 950 ohm as in the comparator
 xqt RN VCC EXT VSS npn13G2 Nx=1
 xqh RP VCC EXH VSS npn13G2 Nx=1
-xrrp VCC RP VSS rppd w=2u l=7.58u
-xrrn VCC RN VSS rppd w=2u l=7.58u
+xrrp VCC RP VSS rppd w=2u l=7.19u
+xrrn VCC RN VSS rppd w=2u l=7.19u
 
 * replica followers, level shift and output pair, copied from the comparator
 xqfp VCC RP FP VSS npn13G2 Nx=1

@@ -22,7 +22,7 @@ CWN OUTN VSS 15f
 .subckt coarse_folder_stage INA INB OUTA OUTB VCC VSS NB
 
 * preamp
-XQ1 PA INA EA VSS npn13G2 Nx=1               ; 0.1 mA a side; its 4 LSB offset budget needs no more
+XQ1 PA INA EA VSS npn13G2 Nx=1               ; 0.1 mA a side, 96 GHz in the fT table; its 4 LSB offset budget needs no more
 XQ2 PB INB EB VSS npn13G2 Nx=1
 XREA EA TPRE VSS rppd w=2u l=0.894u             ; 150 ohm a side: steered fully 6 LSB out, since only the sign is used
 XREB EB TPRE VSS rppd w=2u l=0.894u
@@ -33,7 +33,7 @@ XRB PT PB VSS rppd w=2u l=7.5u
 
 * folding pair
 * not degenerated: a degeneration drop would lift the off device's VCE past 1.5 V at fast_hot
-XQ3 OUTA PB TFOLD VSS npn13G2 Nx=1            ; 0.2 mA a side
+XQ3 OUTA PB TFOLD VSS npn13G2 Nx=1            ; 0.2 mA a side, 154 GHz in the fT table
 XQ4 OUTB PA TFOLD VSS npn13G2 Nx=1
 XS2 TFOLD NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 

@@ -2,8 +2,8 @@
 
 * PREAMP
 * Always on, so the ring sees the same base current in both clock phases. Nx=4 cuts the
-* thermal resistance to a third, and with it the offset a full-scale sample leaves behind.
-* 100 uA on 2 kohm gives a gain of 3.8 at tt.
+* thermal resistance to 0.29 of one emitter's, and with it the offset that a full-scale
+* sample leaves behind. 100 uA on 2 kohm gives a gain of 3.8 at tt.
 xq1 PN INP EPRE VSS npn13G2 Nx=4
 xq2 PP INN EPRE VSS npn13G2 Nx=4
 xmpre EPRE NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
@@ -11,8 +11,8 @@ xrpp VCC PP VSS rppd w=2u l=15.3u
 xrpn VCC PN VSS rppd w=2u l=15.3u
 
 * MASTER LATCH
-* 200 uA on 1.5 kohm, a track gain of 5.8 at tt, and 0.3 V of swing leaves the latch
-* 0.6 V of VCE when cold
+* 200 uA on 1.5 kohm gives a track gain of 5.8 at tt, and 0.3 V of swing leaves the
+* latch at least 0.45 V of VCE when cold
 xq17 MN PP ETR VSS npn13G2 Nx=1
 xq18 MP PN ETR VSS npn13G2 Nx=1
 xq3 MP MN EML VSS npn13G2 Nx=1
@@ -21,16 +21,17 @@ xrmp VCC MP VSS rppd w=2u l=11.4u
 xrmn VCC MN VSS rppd w=2u l=11.4u
 
 * SLAVE LATCH
-* 400 uA on 1 kohm, 0.4 V of swing for the output pair's gates
+* 400 uA on 950 ohm, 0.38 V of swing for the output pair's gates
 xq5 SN MP EST VSS npn13G2 Nx=1
 xq6 SP MN EST VSS npn13G2 Nx=1
 xq7 SP SN ESL VSS npn13G2 Nx=1
 xq8 SN SP ESL VSS npn13G2 Nx=1
-xrsp VCC SP VSS rppd w=2u l=7.58u
-xrsn VCC SN VSS rppd w=2u l=7.58u
+xrsp VCC SP VSS rppd w=2u l=7.19u
+xrsn VCC SN VSS rppd w=2u l=7.19u
 
 * The slave nodes jump by 0.2 V when the slave opens, and the track pair's Cbc carries that
-* into the master in favour of the previous decision. The cross capacitors cancel it.
+* into the master in favour of the previous decision, 0.6 to 0.9 mV referred to the input.
+* The cross capacitors, the smallest MIM allowed, cancel all but 0.1 mV of it.
 xcnp SP MP cap_cmim w=1.14u l=1.14u
 xcnn SN MN cap_cmim w=1.14u l=1.14u
 
@@ -55,7 +56,8 @@ xrkh ESL ECB VSS rppd w=0.5u l=77.7u
 
 * FOLLOWERS AND GATE LEVEL SHIFT
 * 0.5 V on the bypassed resistor gives the hv PMOS its gate drive. The capacitor is 15 times
-* the gate node, or the last part of each step would settle with R times C, 2.7 ns.
+* the gate node, because the share of a step that it does not carry settles with R times C,
+* 2.7 ns.
 xq13 VCC SP EFP VSS npn13G2 Nx=1
 xq14 VCC SN EFN VSS npn13G2 Nx=1
 xrgp EFP GP VSS rppd w=1u l=9.54u
@@ -66,6 +68,7 @@ xmfp GP NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.4u pd=
 xmfn GN NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
 * OUTPUT PAIR
+* about 0.5 V on the tail resistor sets 280 uA
 xmop OUTP GN PS PS sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 xmon OUTN GP PS PS sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 xrtail VCC PS VSS rppd w=2u l=13.8u

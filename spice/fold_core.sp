@@ -98,7 +98,7 @@ CWF3N M28 VSS 20f
 
 * preamp
 * 8 LSB of linear range from 450 ohm x 0.2 mA, set by resistors and V/R tails, not by VT
-XQ1 PA INA EA VSS npn13G2 Nx=1               ; 0.2 mA a side, below peak fT for low base current
+XQ1 PA INA EA VSS npn13G2 Nx=1               ; 0.2 mA a side, 154 GHz in the fT table; low base current on the taps
 XQ2 PB INB EB VSS npn13G2 Nx=1
 XREA EA TPRE VSS rppd w=2u l=1.48u              ; 225 ohm a side; one tail, so sink mismatch adds no offset
 XREB EB TPRE VSS rppd w=2u l=1.48u
@@ -109,7 +109,7 @@ XRB PT PB VSS rppd w=2u l=3.62u
 
 * folding pair
 * 240 ohm between emitters keeps it linear over most of the preamp's swing
-XQ3 OUTA PB FA VSS npn13G2 Nx=1               ; 0.5 mA a side
+XQ3 OUTA PB FA VSS npn13G2 Nx=1               ; 0.5 mA a side, 243 GHz in the fT table
 XQ4 OUTB PA FB VSS npn13G2 Nx=1
 XRFA FA TFOLD VSS rppd w=2u l=0.66u           ; 120 ohm a side
 XRFB FB TFOLD VSS rppd w=2u l=0.66u
