@@ -89,7 +89,7 @@ xl18 op18 on18 o18 vddl 0 cml2cmos
 
 .control
 save v(ckp0) v(ckn0) v(out) v(vcc) v(vddl) v(xc0.ps) v(outp0) v(outn0)
-+ v(xc0.mp) v(xc0.mn) v(xc0.eml) v(xc0.sp) v(xc0.sn) v(xc0.esl)
++ v(xc0.mp) v(xc0.mn) v(xc0.eml) v(xc0.etr) v(xc0.sp) v(xc0.sn) v(xc0.esl) v(xc0.est)
 + v(ckp1) v(ckn1) v(ckp2) v(ckn2) v(ckp3) v(ckn3) v(ckp4) v(ckn4) v(ckp5) v(ckn5) v(ckp6) v(ckn6) v(ckp7) v(ckn7) v(ckp8) v(ckn8) v(ckp9) v(ckn9) v(ckp10) v(ckn10) v(ckp11) v(ckn11) v(ckp12) v(ckn12) v(ckp13) v(ckn13) v(ckp14) v(ckn14) v(ckp15) v(ckn15) v(ckp16) v(ckn16) v(ckp17) v(ckn17) v(ckp18) v(ckn18)
 tran 1p 5.3n
 
@@ -117,26 +117,46 @@ if resolve_fall_ps > 900 or resolve_rise_ps > 900
   quit 1
 end
 
-* output pair tail and latch headroom
+* output pair tail and headroom of every transistor in the two latches
 let tail_vsd = v(vcc) - v(xc0.ps)
 let vce_q3 = v(xc0.mp) - v(xc0.eml)
 let vce_q4 = v(xc0.mn) - v(xc0.eml)
+let vce_q17 = v(xc0.mn) - v(xc0.etr)
+let vce_q18 = v(xc0.mp) - v(xc0.etr)
+let vce_q5 = v(xc0.sn) - v(xc0.est)
+let vce_q6 = v(xc0.sp) - v(xc0.est)
 let vce_q7 = v(xc0.sp) - v(xc0.esl)
 let vce_q8 = v(xc0.sn) - v(xc0.esl)
+let tail_vsd_v = -1
 meas tran tail_vsd_v min tail_vsd from=0.3n
-meas tran vce3 min vce_q3 from=0.3n
-meas tran vce4 min vce_q4 from=0.3n
-meas tran vce7 min vce_q7 from=0.3n
-meas tran vce8 min vce_q8 from=0.3n
-let min_latch_vce_v = min(vce3, min(vce4, min(vce7, vce8)))
+let min_latch_vce_v = 10
+foreach q 3 4 17 18 5 6 7 8
+  let vce = -1
+  meas tran vce min vce_q$q from=0.3n
+  if vce < -0.5
+    echo "error: no latch VCE for q$q"
+    quit 1
+  end
+  let min_latch_vce_v = min(min_latch_vce_v, vce)
+end
 
 * cml2cmos load levels, settled after the +500 mV and -500 mV decisions
+let p_on = -1
+let n_off = -1
+let n_on = -1
+let p_off = -1
+let p_max = -1
+let n_max = -1
 meas tran p_on find v(outp0) at=2.45n
 meas tran n_off find v(outn0) at=2.45n
 meas tran n_on find v(outn0) at=4.45n
 meas tran p_off find v(outp0) at=4.45n
 meas tran p_max max v(outp0) from=0.3n
 meas tran n_max max v(outn0) from=0.3n
+if tail_vsd_v < 0 or p_on < 0 or n_off < 0 or n_on < 0 or p_off < 0 or p_max < 0 or n_max < 0
+  echo "error: a level measure failed"
+  quit 1
+end
 let load_on_v = min(p_on, n_on)
 let load_off_v = max(n_off, p_off)
 let load_max_v = max(p_max, n_max)

@@ -12,8 +12,10 @@ VDDL vddl 0 {vddl}
 
 * INPUT
 * both sides through 50 ohm; the ramp runs from x = -1 to x = 65
-VINP inp_src 0 PWL(0 {cm-33*lsb/2} {t0} {cm-33*lsb/2} {t0+tramp} {cm+33*lsb/2} {t0+tramp+20n} {cm+33*lsb/2})
-VINN inn_src 0 PWL(0 {cm+33*lsb/2} {t0} {cm+33*lsb/2} {t0+tramp} {cm-33*lsb/2} {t0+tramp+20n} {cm-33*lsb/2})
+* The operating point is found at mid-scale, where it converges at every corner, and the input then
+* moves to x = -1 in the first nanosecond, long before reset ends and the first sample counts.
+VINP inp_src 0 PWL(0 {cm} 1n {cm-33*lsb/2} {t0} {cm-33*lsb/2} {t0+tramp} {cm+33*lsb/2} {t0+tramp+20n} {cm+33*lsb/2})
+VINN inn_src 0 PWL(0 {cm} 1n {cm+33*lsb/2} {t0} {cm+33*lsb/2} {t0+tramp} {cm-33*lsb/2} {t0+tramp+20n} {cm-33*lsb/2})
 RINP inp_src inp 50
 RINN inn_src inn 50
 
@@ -42,7 +44,7 @@ CDUNR unr 0 10f
 CDCLK dclk 0 10f
 
 * the string tops and the sinks' gate follow the corner's Vbe, which moves with VCC across the corners
-.nodeset v(xdut.xana.tp0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.xana.tn0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.xana.nb)={1.44-0.117*vdd}
+.nodeset v(xdut.xana.xfront.xring.tp0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.xana.xfront.xring.tn0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.xana.xfront.nb)={1.44-0.117*vdd}
 * KLU needs the shunts to get through the operating point at every corner; it cut the step time by a third
 .options method=gear reltol=1e-4 klu rshunt=3e8
 .tran 2p 142n 0 5p

@@ -1,15 +1,14 @@
 comparator timing bench
 * One comparator and the DCLK replica, each through its cml2cmos, on the real clock buffer
-* with the other slots loaded by idle comparators. Two 0.1 mV decisions of opposite sign
-* come first, then three alternating full-scale ones, so the data change after both slow
-* and fast regeneration. Setup is taken from the last data crossing after a slow decision
-* to the next DCLK rising edge, hold from a DCLK rising edge to the data change after the
-* following fast decision.
+* with the other slots loaded by idle comparators. Each 0.1 mV decision follows a
+* full-scale one of the other sign, and each is followed by a full-scale reversal, so the
+* data change after the slowest regeneration and after fast ones. Setup is taken from the
+* last data crossing after a slow decision to the next DCLK rising edge, hold from a DCLK
+* rising edge to the data change after the following fast decision.
 *
-* The slow decisions come before any full-scale sample on purpose. A full-scale sample
-* heats one preamp transistor, and with the 4.9 ns thermal time constant of the HBT model
-* the following sample sees up to 0.2 mV of offset in favour of the previous decision. The
-* first sample is only -0.5 mV for the same reason: the operating point holds it forever.
+* The first sample is only -0.5 mV. The operating point holds it forever, and a larger one
+* would heat one side of the preamp and track pair enough to offset the 0.1 mV samples,
+* because the HBT model's thermal time constant is 4.9 ns.
 
 * SUPPLIES
 vcc vcc 0 {vdd}
@@ -38,10 +37,10 @@ xcb clkp clkn ckp0 ckp1 ckp2 ckp3 ckp4 ckp5 ckp6 ckp7 ckp8 ckp9 ckp10 ckp11 ckp1
 xld doutn doutp dclk vddl 0 cml2cmos
 
 * INPUT
-* -0.5 mV, then +0.1 mV, -0.1 mV, +500 mV, -500 mV and +500 mV, sample k latched at the
-* edge near k + 0.56 ns. Each change comes just after a latching edge.
-vinp inp0 0 pwl(0 {vdd-0.45025} 0.6n {vdd-0.45025} 0.63n {vdd-0.45+5e-05} 1.6n {vdd-0.45+5e-05} 1.63n {vdd-0.45-5e-05} 2.6n {vdd-0.45-5e-05} 2.63n {vdd-0.45+0.25} 3.6n {vdd-0.45+0.25} 3.63n {vdd-0.45-0.25} 4.6n {vdd-0.45-0.25} 4.63n {vdd-0.45+0.25} 6.6n {vdd-0.45+0.25})
-vinn inn0 0 pwl(0 {vdd-0.44975} 0.6n {vdd-0.44975} 0.63n {vdd-0.45-5e-05} 1.6n {vdd-0.45-5e-05} 1.63n {vdd-0.45+5e-05} 2.6n {vdd-0.45+5e-05} 2.63n {vdd-0.45-0.25} 3.6n {vdd-0.45-0.25} 3.63n {vdd-0.45+0.25} 4.6n {vdd-0.45+0.25} 4.63n {vdd-0.45-0.25} 6.6n {vdd-0.45-0.25})
+* -0.5 mV, then +500 mV, -0.1 mV, +500 mV, -500 mV, +0.1 mV and -500 mV, sample k latched
+* at the edge near k + 0.56 ns. Each change comes just after a latching edge.
+vinp inp0 0 pwl(0 {vdd-0.45-0.00025} 0.6n {vdd-0.45-0.00025} 0.63n {vdd-0.45+0.25} 1.6n {vdd-0.45+0.25} 1.63n {vdd-0.45-5e-05} 2.6n {vdd-0.45-5e-05} 2.63n {vdd-0.45+0.25} 3.6n {vdd-0.45+0.25} 3.63n {vdd-0.45-0.25} 4.6n {vdd-0.45-0.25} 4.63n {vdd-0.45+5e-05} 5.6n {vdd-0.45+5e-05} 5.63n {vdd-0.45-0.25} 7.6n {vdd-0.45-0.25})
+vinn inn0 0 pwl(0 {vdd-0.45+0.00025} 0.6n {vdd-0.45+0.00025} 0.63n {vdd-0.45-0.25} 1.6n {vdd-0.45-0.25} 1.63n {vdd-0.45+5e-05} 2.6n {vdd-0.45+5e-05} 2.63n {vdd-0.45-0.25} 3.6n {vdd-0.45-0.25} 3.63n {vdd-0.45+0.25} 4.6n {vdd-0.45+0.25} 4.63n {vdd-0.45-5e-05} 5.6n {vdd-0.45-5e-05} 5.63n {vdd-0.45+0.25} 7.6n {vdd-0.45+0.25})
 rinp inp0 inp 200
 rinn inn0 inn 200
 
@@ -93,69 +92,66 @@ xl18 op18 on18 o18 vddl 0 cml2cmos
 
 .control
 save v(ckp0) v(ckn0) v(data) v(dclk) v(vddl)
-tran 1p 6.3n
+tran 1p 7.6n
 
 let ckd = v(ckp0) - v(ckn0)
 let vmid = 0.5*v(vddl)[0]
 
 * latching edges at the comparator
-let e2 = -1
-let e3 = -1
-let e4 = -1
-let e5 = -1
-let e6 = -1
-meas tran e2 when ckd=0 rise=1 from=1.4n
-meas tran e3 when ckd=0 rise=1 from=2.4n
-meas tran e4 when ckd=0 rise=1 from=3.4n
-meas tran e5 when ckd=0 rise=1 from=4.4n
-meas tran e6 when ckd=0 rise=1 from=5.4n
-if e2 < 0 or e3 < 0 or e4 < 0 or e5 < 0 or e6 < 0
+foreach k 2 3 4 5 6 7
+  let start = ($k - 0.6)*1e-9
+  let e$k = -1
+  meas tran e$k when ckd=0 rise=1 from=$&start
+end
+if e2 < 0 or e3 < 0 or e4 < 0 or e5 < 0 or e6 < 0 or e7 < 0
   echo "error: a latching edge was not found"
   quit 1
 end
 
-* setup after the slow decisions, +0.1 mV at the second edge and -0.1 mV at the third
-let w2 = e2 + 0.95e-9
-let w3 = e3 + 0.95e-9
-let settle2 = -1
-let settle3 = -1
-let dclk2 = -1
-let dclk3 = -1
-meas tran settle2 when v(data)=$&vmid cross=LAST from=$&e2 to=$&w2
-meas tran settle3 when v(data)=$&vmid cross=LAST from=$&e3 to=$&w3
-if settle2 < 0 or settle3 < 0
-  echo "error: the data did not change after a slow decision"
-  quit 1
+* setup after the slow decisions, -0.1 mV at the third edge and +0.1 mV at the sixth
+let setup_ps = 1e6
+foreach k 3 6
+  let edge = e$k
+  let window = edge + 0.95e-9
+  let before = -10
+  let after = -10
+  let settle = -1
+  let next = -1
+  meas tran before find v(data) at=$&edge
+  meas tran after find v(data) at=$&window
+  meas tran settle when v(data)=$&vmid cross=LAST from=$&edge to=$&window
+  if before < -5 or after < -5 or abs(after - before) < vmid or settle < 0
+    echo "error: the data did not change after the slow decision at edge $k"
+    quit 1
+  end
+  meas tran next when v(dclk)=$&vmid rise=1 from=$&settle
+  if next < 0
+    echo "error: no DCLK rising edge after the data settled from edge $k"
+    quit 1
+  end
+  let setup_ps = min(setup_ps, (next - settle)*1e12)
 end
-meas tran dclk2 when v(dclk)=$&vmid rise=1 from=$&settle2
-meas tran dclk3 when v(dclk)=$&vmid rise=1 from=$&settle3
-if dclk2 < 0 or dclk3 < 0
-  echo "error: no DCLK rising edge after the data settled"
-  quit 1
-end
-let setup_ps = min(dclk2 - settle2, dclk3 - settle3)*1e12
 
-* hold before the fast data changes at the fourth, fifth and sixth edges
-let b4 = e4 - 0.9e-9
-let b5 = e5 - 0.9e-9
-let b6 = e6 - 0.9e-9
-let change4 = -1
-let change5 = -1
-let change6 = -1
-let rise4 = -1
-let rise5 = -1
-let rise6 = -1
-meas tran change4 when v(data)=$&vmid cross=1 from=$&e4
-meas tran change5 when v(data)=$&vmid cross=1 from=$&e5
-meas tran change6 when v(data)=$&vmid cross=1 from=$&e6
-meas tran rise4 when v(dclk)=$&vmid rise=1 from=$&b4
-meas tran rise5 when v(dclk)=$&vmid rise=1 from=$&b5
-meas tran rise6 when v(dclk)=$&vmid rise=1 from=$&b6
-if change4 < 0 or change5 < 0 or change6 < 0 or rise4 < 0 or rise5 < 0 or rise6 < 0
-  echo "error: a data change or DCLK edge around a fast decision was not found"
-  quit 1
+* hold before the data changes after the fast decisions at edges 2, 4, 5 and 7
+let hold_ps = 1e6
+foreach k 2 4 5 7
+  let edge = e$k
+  let window = edge + 0.95e-9
+  let start = edge - 0.9e-9
+  let before = -10
+  let after = -10
+  let change = -1
+  let dclk_rise = -1
+  meas tran before find v(data) at=$&edge
+  meas tran after find v(data) at=$&window
+  meas tran change when v(data)=$&vmid cross=1 from=$&edge
+  meas tran dclk_rise when v(dclk)=$&vmid rise=1 from=$&start
+  if before < -5 or after < -5 or abs(after - before) < vmid or change < 0 or dclk_rise < 0
+    echo "error: no data change or DCLK edge around the fast decision at edge $k"
+    quit 1
+  end
+  let hold_ps = min(hold_ps, (change - dclk_rise)*1e12)
 end
-let hold_ps = min(change4 - rise4, min(change5 - rise5, change6 - rise6))*1e12
 
 print setup_ps hold_ps
 .endc

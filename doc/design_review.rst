@@ -85,7 +85,11 @@ Second review
        0.35 LSB between 27 C and 105 C.
      - major
      - Preamp and folding pairs are degenerated, so the folded shape is set by resistors and V/R tails.
-     - ``linearity`` at every corner prints untrimmed DNL and INL; rows ``dnl`` and ``inl`` pending
+       A DC sweep of the first-cut front end (400 ohm folder loads, an ideal V/R reference, tt process)
+       moved the crossings, after removing gain and offset, by 0.05 LSB at -40 C and 0.21 LSB at 105 C. The folder gain still falls by a quarter at 105 C, because
+       the emitter resistors are only 1.7 times 2/gm.
+     - ``linearity`` at every corner prints untrimmed DNL and INL; rows ``dnl`` and ``inl`` pending, with the
+       temperature drift in their budget
    * - C2
      - A 3 % full-scale gain error is read by a four-offset trim solver as folder offsets of 0.2 to 0.3 LSB.
      - major

@@ -29,7 +29,7 @@ def corner_frequency(frequency, gain):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    x, ring = frontend.sweep("bandwidth_dc", RING, low=8.0, high=40.0, step=0.25)
+    x, ring = frontend.sweep("bandwidth_dc", frontend.FINE, low=8.0, high=40.0, step=0.25)
     # ring output m crosses at x = m + 16 near mid-scale
     crossings = []
     for m, signal in enumerate(ring):
@@ -38,7 +38,7 @@ def main():
         if len(near) != 1:
             raise SystemExit(f"bandwidth: ring output {m} crosses {len(near)} times near x = {m + 16}")
         crossings.append(float(near[0]))
-    stimulus = frontend.STIMULUS.replace("RINP inp_src inp 50", "VACP inp_src inp_ac DC 0 AC 0.5\nRINP inp_ac inp 50")
+    stimulus = frontend.FRONT.replace("RINP inp_src inp 50", "VACP inp_src inp_ac DC 0 AC 0.5\nRINP inp_ac inp 50")
     stimulus = stimulus.replace("RINN inn_src inn 50", "VACN inn_src inn_ac DC 0 AC -0.5\nRINN inn_ac inn 50")
     runs = []
     for m, level in enumerate(crossings):

@@ -44,7 +44,8 @@ def flag_errors(h, z, ou):
 
 def main():
     names = list(THRESHOLDS)
-    vectors = [frontend.FOLDERS[name] for name in names] + [frontend.FINE[0], frontend.COARSE["z"], frontend.COARSE["ou"]]
+    # beyond the ends the comparators only follow their inputs: h is F0, and OU takes its folder crossed
+    vectors = [frontend.FOLDERS[name] for name in names] + [frontend.FINE[0], frontend.FOLDERS["z"], "-(" + frontend.FOLDERS["ou"] + ")"]
     x, columns = frontend.sweep("folders", vectors)
     if x[0] > -16 + 1e-9 or x[-1] < 80 - 1e-9:
         raise SystemExit("folders: the sweep does not reach x = -16 and 80")

@@ -1,4 +1,5 @@
-"""DC sweeps of the converter up to its latches, with the clock held in the tracking phase."""
+"""DC decks of the converter: up to the comparators' inputs for sweeps, and with the comparators for
+operating points that need their loading."""
 
 import os
 from pathlib import Path
@@ -10,33 +11,49 @@ from quafold.waves import read_wrdata
 
 LSB = 15.625e-3
 
-# the master latch nodes of each comparator are its preamp's collectors
-FINE = [f"v(xdut.xc{m}.mp)-v(xdut.xc{m}.mn)" for m in range(16)]
-COARSE = {"z": "v(xdut.xcz.mp)-v(xdut.xcz.mn)", "k": "v(xdut.xck.mp)-v(xdut.xck.mn)", "ou": "v(xdut.xcou.mp)-v(xdut.xcou.mn)"}
-FOLDERS = {"f0": "v(xdut.m0)-v(xdut.m16)", "f1": "v(xdut.m4)-v(xdut.m20)", "f2": "v(xdut.m8)-v(xdut.m24)",
-           "f3": "v(xdut.m12)-v(xdut.m28)", "z": "v(xdut.zp)-v(xdut.zn)", "k": "v(xdut.kp)-v(xdut.kn)", "ou": "v(xdut.oup)-v(xdut.oun)"}
+RING_NODES = [f"m{m}" for m in range(32)] + ["zp", "zn", "kp", "kn", "oup", "oun", "nb"]
+# ring output m crosses at the transitions m + 16 j; the comparators take these pairs
+FINE = [f"v(m{m})-v(m{m + 16})" for m in range(16)]
+FOLDERS = {"f0": "v(m0)-v(m16)", "f1": "v(m4)-v(m20)", "f2": "v(m8)-v(m24)", "f3": "v(m12)-v(m28)",
+           "z": "v(zp)-v(zn)", "k": "v(kp)-v(kn)", "ou": "v(oup)-v(oun)"}
 
-STIMULUS = """
+OUTPUTS = [f"{side}{m}" for m in range(16) for side in ("cp", "cn")] + ["cpz", "cnz", "cpk", "cnk", "cpou", "cnou", "doutp", "doutn"]
+# each comparator output into the level shifter's own load, whose lv gates draw nothing at DC
+LOADS = "\n".join(f"XRL_{node} {node} 0 0 rppd w=1u l=4.51u" for node in OUTPUTS)
+
+SOURCES = """
 .param cm={vdd-0.4}
 VCC vcc 0 {vdd}
-VDDL vddl 0 {vddl}
 VX xs 0 32
 * the input through 50 ohm a side; differential input is (x - 32) LSB
 BINP inp_src 0 V = {cm} + (V(xs)-32)*%(half)g
 BINN inn_src 0 V = {cm} - (V(xs)-32)*%(half)g
 RINP inp_src inp 50
 RINN inn_src inn 50
-* clock held low: masters track, so their nodes carry the preamp outputs
-VCLKP clkp 0 {cm-0.2}
-VCLKN clkn 0 {cm+0.2}
-XDUT vcc vddl 0 inp inn clkp clkn %(outputs)s quafold_analog
-.nodeset v(xdut.tp0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.tn0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.nb)={1.44-0.117*vdd}
 .options method=gear reltol=1e-4
-""" % {"half": LSB / 2, "outputs": " ".join(f"c{m}" for m in range(16)) + " z k ou dclk"}
+""" % {"half": LSB / 2}
+
+# the string tops and the sinks' gate follow the corner's Vbe, which moves with VCC across the corners
+TOPS = "{vdd-1.25-0.23*(3.3-vdd)}"
+GATE = "{1.44-0.117*vdd}"
+
+RING = SOURCES + f"""XDUT vcc 0 inp inn {' '.join(RING_NODES)} quafold_ring
+.nodeset v(xdut.tp0)={TOPS} v(xdut.tn0)={TOPS} v(nb)={GATE}
+"""
+
+FRONT = SOURCES + f"""* clock held low: masters track, so their nodes carry the preamp outputs
+VCLKP clkp 0 {{cm-0.2}}
+VCLKN clkn 0 {{cm+0.2}}
+XDUT vcc 0 inp inn clkp clkn {' '.join(OUTPUTS)} quafold_front
+{LOADS}
+.nodeset v(xdut.xring.tp0)={TOPS} v(xdut.xring.tn0)={TOPS} v(xdut.nb)={GATE}
+"""
 
 
 def sweep(name, vectors, low=-16.0, high=80.0, step=0.25):
-    """Sweep x outward from mid-scale, where the operating point is found most easily, and stitch both halves."""
+    """Sweep x outward from mid-scale, where the operating point is found most easily, and stitch both halves.
+    The comparators are left out: their held latches make every DC point a hard one, seven minutes a sweep
+    at slow_cold against under one without them, and their base currents are too small to move a crossing."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     saved = " ".join(f"({vector})" for vector in vectors)
     control = f"""
@@ -47,7 +64,7 @@ dc VX 32 {high} {step}
 wrdata {name}_high.txt {saved}
 .endc
 """
-    deck.run(name, deck.assemble(f"quafold {name}: DC sweep up to the latches", STIMULUS + control))
+    deck.run(name, deck.assemble(f"quafold {name}: DC sweep up to the comparators", RING + control))
     down = read_wrdata(folder / f"{name}_low.txt", len(vectors))
     up = read_wrdata(folder / f"{name}_high.txt", len(vectors))
     x = np.concatenate([down[0][::-1], up[0][1:]])

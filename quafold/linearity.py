@@ -1,4 +1,4 @@
-"""Linearity bench: DC threshold sweep up to the latches, 63 transitions, DNL and INL."""
+"""Linearity bench: DC threshold sweep of the ring outputs at the comparators' inputs, 63 transitions, DNL and INL."""
 
 import sys
 

@@ -66,7 +66,7 @@ def main():
     # a name followed by a parenthesis reads as a function call to ngspice, so the currents go first
     ohms = [f"i(VRR{n})" for n in range(len(shapes))]
     saved = ohms + nodes + base
-    body = frontend.STIMULUS + replicas + f"""
+    body = frontend.FRONT + replicas + f"""
 .control
 save all {' '.join(base)}
 dc VX {POINTS[0]} {POINTS[-1]} {(POINTS[-1] - POINTS[0]) / (len(POINTS) - 1)}

@@ -24,7 +24,7 @@ VCLKN clkn_src 0 DC {{cm+0.2}} PULSE({{cm+0.2}} {{cm-0.2}} 0.485n 30p 30p 470p 1
 RCLKP clkp_src clkp 50
 RCLKN clkn_src clkn 50
 XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS} quafold_analog
-.nodeset v(xdut.tp0)={{vdd-1.25-0.23*(3.3-vdd)}} v(xdut.tn0)={{vdd-1.25-0.23*(3.3-vdd)}} v(xdut.nb)={{1.44-0.117*vdd}}
+.nodeset v(xdut.xfront.xring.tp0)={{vdd-1.25-0.23*(3.3-vdd)}} v(xdut.xfront.xring.tn0)={{vdd-1.25-0.23*(3.3-vdd)}} v(xdut.xfront.nb)={{1.44-0.117*vdd}}
 .options method=gear reltol=1e-4
 .tran 2p 8n 0 5p
 """

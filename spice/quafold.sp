@@ -6,30 +6,36 @@ XENC C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK RST_N
 
 * the converter up to the encoder's inputs
 .subckt quafold_analog VCC VDDL VSS INP INN CLKP CLKN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK
+XFRONT VCC VSS INP INN CLKP CLKN CP0 CN0 CP1 CN1 CP2 CN2 CP3 CN3 CP4 CN4 CP5 CN5 CP6 CN6 CP7 CN7 CP8 CN8 CP9 CN9 CP10 CN10 CP11 CN11 CP12 CN12 CP13 CN13 CP14 CN14 CP15 CN15 CPZ CNZ CPK CNK CPOU CNOU DOUTP DOUTN quafold_front
 
-* BIAS
-XBIAS VCC VSS NB bias
+* CML TO CMOS
+XL0 CP0 CN0 C0 VDDL VSS cml2cmos
+XL1 CP1 CN1 C1 VDDL VSS cml2cmos
+XL2 CP2 CN2 C2 VDDL VSS cml2cmos
+XL3 CP3 CN3 C3 VDDL VSS cml2cmos
+XL4 CP4 CN4 C4 VDDL VSS cml2cmos
+XL5 CP5 CN5 C5 VDDL VSS cml2cmos
+XL6 CP6 CN6 C6 VDDL VSS cml2cmos
+XL7 CP7 CN7 C7 VDDL VSS cml2cmos
+XL8 CP8 CN8 C8 VDDL VSS cml2cmos
+XL9 CP9 CN9 C9 VDDL VSS cml2cmos
+XL10 CP10 CN10 C10 VDDL VSS cml2cmos
+XL11 CP11 CN11 C11 VDDL VSS cml2cmos
+XL12 CP12 CN12 C12 VDDL VSS cml2cmos
+XL13 CP13 CN13 C13 VDDL VSS cml2cmos
+XL14 CP14 CN14 C14 VDDL VSS cml2cmos
+XL15 CP15 CN15 C15 VDDL VSS cml2cmos
+XLZ CPZ CNZ Z VDDL VSS cml2cmos
+XLK CPK CNK K VDDL VSS cml2cmos
+XLOU CPOU CNOU OU VDDL VSS cml2cmos
+* the replica's outputs enter crossed, so DCLK is the inverted clock and rises mid-window
+XLD DOUTN DOUTP DCLK VDDL VSS cml2cmos
 
-* INPUT BUFFERS AND REFERENCE STRINGS
-XBUFP INP TP0 VCC VSS NB input_buffer
-XBUFN INN TN0 VCC VSS NB input_buffer
-XSTRP TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 VSS NB ref_string
-XSTRN TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 VSS NB ref_string
+.ends quafold_analog
 
-* FINE FOLDERS AND RING
-XCORE TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16
-+ TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16
-+ M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31
-+ VCC VSS NB fold_core
-
-* COARSE FOLDERS
-* Z crosses at x = 32; its second stage is held off by the string's own drop
-* dummies and held stages sit near the string tops, which keeps their off devices under 1.5 V of VCE
-XZ TP8 TN8 TP8 TP0 TP0 TP8 ZP ZN VCC VSS NB coarse_folder
-* K is high between x = 24 and 40
-XK TP6 TN10 TP10 TN6 TN0 TN8 KP KN VCC VSS NB coarse_folder
-* OU is high below x = 4 and above x = 60, so its comparator takes the outputs crossed
-XOU TP1 TN15 TP15 TN1 TP1 TP9 OUP OUN VCC VSS NB coarse_folder
+* the converter up to the comparators' current outputs
+.subckt quafold_front VCC VSS INP INN CLKP CLKN CP0 CN0 CP1 CN1 CP2 CN2 CP3 CN3 CP4 CN4 CP5 CN5 CP6 CN6 CP7 CN7 CP8 CN8 CP9 CN9 CP10 CN10 CP11 CN11 CP12 CN12 CP13 CN13 CP14 CN14 CP15 CN15 CPZ CNZ CPK CNK CPOU CNOU DOUTP DOUTN
+XRING VCC VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB quafold_ring
 
 * CLOCK
 XCLK CLKP CLKN CKP0 CKP1 CKP2 CKP3 CKP4 CKP5 CKP6 CKP7 CKP8 CKP9 CKP10 CKP11 CKP12 CKP13 CKP14 CKP15 CKP16 CKP17 CKP18
@@ -56,31 +62,35 @@ XC15 M15 M31 CKP15 CKN15 CP15 CN15 VCC VSS NB comparator
 XCZ ZP ZN CKP16 CKN16 CPZ CNZ VCC VSS NB comparator
 XCK KP KN CKP17 CKN17 CPK CNK VCC VSS NB comparator
 XCOU OUN OUP CKP18 CKN18 CPOU CNOU VCC VSS NB comparator
+.ends quafold_front
 
-* CML TO CMOS
-XL0 CP0 CN0 C0 VDDL VSS cml2cmos
-XL1 CP1 CN1 C1 VDDL VSS cml2cmos
-XL2 CP2 CN2 C2 VDDL VSS cml2cmos
-XL3 CP3 CN3 C3 VDDL VSS cml2cmos
-XL4 CP4 CN4 C4 VDDL VSS cml2cmos
-XL5 CP5 CN5 C5 VDDL VSS cml2cmos
-XL6 CP6 CN6 C6 VDDL VSS cml2cmos
-XL7 CP7 CN7 C7 VDDL VSS cml2cmos
-XL8 CP8 CN8 C8 VDDL VSS cml2cmos
-XL9 CP9 CN9 C9 VDDL VSS cml2cmos
-XL10 CP10 CN10 C10 VDDL VSS cml2cmos
-XL11 CP11 CN11 C11 VDDL VSS cml2cmos
-XL12 CP12 CN12 C12 VDDL VSS cml2cmos
-XL13 CP13 CN13 C13 VDDL VSS cml2cmos
-XL14 CP14 CN14 C14 VDDL VSS cml2cmos
-XL15 CP15 CN15 C15 VDDL VSS cml2cmos
-XLZ CPZ CNZ Z VDDL VSS cml2cmos
-XLK CPK CNK K VDDL VSS cml2cmos
-XLOU CPOU CNOU OU VDDL VSS cml2cmos
-* the replica's outputs enter crossed, so DCLK is the inverted clock and rises mid-window
-XLD DOUTN DOUTP DCLK VDDL VSS cml2cmos
+* input buffers, strings, folders and ring: the converter up to the comparators' inputs
+.subckt quafold_ring VCC VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB
 
-.ends quafold_analog
+* BIAS
+XBIAS VCC VSS NB bias
+
+* INPUT BUFFERS AND REFERENCE STRINGS
+XBUFP INP TP0 VCC VSS NB input_buffer
+XBUFN INN TN0 VCC VSS NB input_buffer
+XSTRP TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 VSS NB ref_string
+XSTRN TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 VSS NB ref_string
+
+* FINE FOLDERS AND RING
+XCORE TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16
++ TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16
++ M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31
++ VCC VSS NB fold_core
+
+* COARSE FOLDERS
+* Z crosses at x = 32; its second stage is held off by the string's own drop
+* dummies and held stages sit near the string tops, which keeps their off devices under 1.5 V of VCE
+XZ TP8 TN8 TP8 TP0 TP0 TP8 ZP ZN VCC VSS NB coarse_folder
+* K is high between x = 24 and 40
+XK TP6 TN10 TP10 TN6 TN0 TN8 KP KN VCC VSS NB coarse_folder
+* OU is high below x = 4 and above x = 60, so its comparator takes the outputs crossed
+XOU TP1 TN15 TP15 TN1 TP1 TP9 OUP OUN VCC VSS NB coarse_folder
+.ends quafold_ring
 
 * BLOCKS
 .include bias.sp
