@@ -10,7 +10,7 @@ import numpy as np
 from quafold import deck, frontend
 from quafold.waves import read_wrdata, zero_crossings
 
-RING = [f"v(xdut.m{m})-v(xdut.m{m + 16})" for m in range(16)]
+RING = [f"v({frontend.FRONT_PATH}.m{m})-v({frontend.FRONT_PATH}.m{m + 16})" for m in range(16)]
 
 
 def corner_frequency(frequency, gain):

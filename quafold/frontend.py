@@ -1,5 +1,5 @@
-"""DC decks of the converter: up to the comparators' inputs for sweeps, and with the comparators for
-operating points that need their loading."""
+"""DC decks of the converter: up to the comparators' inputs for sweeps, and the whole analog part for
+operating points that need the comparators' loading."""
 
 import os
 from pathlib import Path
@@ -17,9 +17,7 @@ FINE = [f"v(m{m})-v(m{m + 16})" for m in range(16)]
 FOLDERS = {"f0": "v(m0)-v(m16)", "f1": "v(m4)-v(m20)", "f2": "v(m8)-v(m24)", "f3": "v(m12)-v(m28)",
            "z": "v(zp)-v(zn)", "k": "v(kp)-v(kn)", "ou": "v(oup)-v(oun)"}
 
-OUTPUTS = [f"{side}{m}" for m in range(16) for side in ("cp", "cn")] + ["cpz", "cnz", "cpk", "cnk", "cpou", "cnou", "doutp", "doutn"]
-# each comparator output into the level shifter's own load, whose lv gates draw nothing at DC
-LOADS = "\n".join(f"XRL_{node} {node} 0 0 rppd w=1u l=4.51u" for node in OUTPUTS)
+OUTPUTS = " ".join(f"c{m}" for m in range(16)) + " z k ou dclk"
 
 SOURCES = """
 .param cm={vdd-0.4}
@@ -41,13 +39,18 @@ RING = SOURCES + f"""XDUT vcc 0 inp inn {' '.join(RING_NODES)} quafold_ring
 .nodeset v(xdut.tp0)={TOPS} v(xdut.tn0)={TOPS} v(nb)={GATE}
 """
 
-FRONT = SOURCES + f"""* clock held low: masters track, so their nodes carry the preamp outputs
-VCLKP clkp 0 {{cm-0.2}}
-VCLKN clkn 0 {{cm+0.2}}
-XDUT vcc 0 inp inn clkp clkn {' '.join(OUTPUTS)} quafold_front
-{LOADS}
-.nodeset v(xdut.xring.tp0)={TOPS} v(xdut.xring.tn0)={TOPS} v(xdut.nb)={GATE}
+# the whole converter up to the encoder, for operating points that need the comparators as load
+FRONT = SOURCES + f"""VDDL vddl 0 {{vddl}}
+* clock held low through 50 ohm: masters track
+VCLKP clkp_src 0 {{cm-0.2}}
+VCLKN clkn_src 0 {{cm+0.2}}
+RCLKP clkp_src clkp 50
+RCLKN clkn_src clkn 50
+XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS} quafold_analog
+.nodeset v(xdut.xfront.xring.tp0)={TOPS} v(xdut.xfront.xring.tn0)={TOPS} v(xdut.xfront.nb)={GATE}
 """
+# nodes of the ring and comparators in that deck
+FRONT_PATH = "xdut.xfront"
 
 
 def sweep(name, vectors, low=-16.0, high=80.0, step=0.25):

@@ -79,7 +79,7 @@ def main():
     print("cpu_s = %.1f" % seconds)
     print("accepted_steps = %d" % steps)
     print("words = %d" % len(words))
-    print("codes = " + " ".join("x" if word is None else str(word) for word in words))
+    print("codes read: " + " ".join("x" if word is None else str(word) for word in words))
     print("missing_codes = %d" % missing)
     print("sparkle_codes = %d" % sparkle)
     print("code_errors = %d" % (missing + sparkle))

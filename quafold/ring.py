@@ -17,7 +17,9 @@ import numpy as np
 from quafold import deck, frontend
 from quafold.waves import read_wrdata
 
-POINTS = [10.3, 30.25, 50.2]
+# from mid-scale down in small steps, so the operating point is found where the nodesets hold and each
+# point starts from its neighbour; every point is checked
+START, STOP, STEP = 32.0, 12.0, -0.5
 SEGMENT = re.compile(r"(?im)^XR(\d+)\s+M(\d+)\s+M(\d+)\s+\S+\s+rppd\s+w=(\S+)\s+l=(\S+)")
 
 
@@ -61,15 +63,16 @@ def main():
     segments = [drawn[0], drawn[1], drawn[1], drawn[0]] * 8
     shapes = sorted(set(segments))
     replicas = "\n".join(f"VRR{n} rr{n} 0 1\nXRR{n} rr{n} 0 0 rppd w={w} l={l}" for n, (w, l) in enumerate(shapes))
-    nodes = [f"v(xdut.m{m})" for m in range(32)]
-    base = [f"@q.xdut.xc{m % 16}.{'xq1' if m < 16 else 'xq2'}.qnpn13g2[ib]" for m in range(32)]
+    where = frontend.FRONT_PATH
+    nodes = [f"v({where}.m{m})" for m in range(32)]
+    base = [f"@q.{where}.xc{m % 16}.{'xq1' if m < 16 else 'xq2'}.qnpn13g2[ib]" for m in range(32)]
     # a name followed by a parenthesis reads as a function call to ngspice, so the currents go first
     ohms = [f"i(VRR{n})" for n in range(len(shapes))]
     saved = ohms + nodes + base
     body = frontend.FRONT + replicas + f"""
 .control
 save all {' '.join(base)}
-dc VX {POINTS[0]} {POINTS[-1]} {(POINTS[-1] - POINTS[0]) / (len(POINTS) - 1)}
+dc VX {START} {STOP} {STEP}
 wrdata ring_points.txt {' '.join(saved)}
 .endc
 """
@@ -90,7 +93,7 @@ wrdata ring_points.txt {' '.join(saved)}
         plain = predict(measured[point][::4], segment_ohms, np.zeros(32))
         sag = max(sag, np.max(np.abs(plain - measured[point])))
         sag_differential = max(sag_differential, np.max(np.abs((plain[:16] - plain[16:]) - (measured[point][:16] - measured[point][16:]))))
-        print(f"at x {table[0][point]:.2f} the base currents run from {1e6 * np.min(currents[point]):.2f} to {1e6 * np.max(currents[point]):.2f} uA")
+    print(f"{len(table[0])} points from x = {table[0][0]:.1f} to {table[0][-1]:.1f}; base currents {1e6 * currents.min():.2f} to {1e6 * currents.max():.2f} uA")
     # without the base-current terms the same equations miss by this much
     print("sag_without_base_current_mv = %.4f" % (1e3 * sag))
     print("differential_sag_without_base_current_mv = %.4f" % (1e3 * sag_differential))
