@@ -36,17 +36,19 @@ First review
      - The hv PMOS output pair had 1.1 to 1.3 V of gate drive, about its threshold.
      - critical
      - A further 0.5 V drop on a bypassed resistor in the follower's emitter.
-     - ``comparator`` bench, printing the tail's VSD and the lowest latch VCE; row ``comparator_resolve``
+     - ``comparator`` bench, printing the tail's VSD and the lowest latch VCE; row ``comparator_resolve``,
+       274.5 ps at slow_cold in the run of commit be110d2
    * - R5
      - A DCLK matched to the data path rose inside the data window, so hold margin was zero.
      - major
      - The encoder runs on the inverted, matched DCLK, which rises mid-window.
-     - ``timing`` bench at slow_cold and fast_hot: rows ``dclk_setup`` and ``dclk_hold``
+     - ``timing`` bench at slow_cold and fast_hot: rows ``dclk_setup`` and ``dclk_hold``, 492 ps and 440 ps
+       at their worst in the run of commit be110d2
    * - R6
      - Three XOR levels did not fit a 1 ns stage at the slow library.
      - major
      - One gate level a stage, other bits delayed to match.
-     - ``encoder`` bench latency (5 cycles); the flow's slack rows are still to come
+     - ``encoder`` bench latency (5 cycles); the flow's slack rows are still to come, on ``signoff/pending``
    * - R7
      - The offset budget left out the folding pairs and the comparator preamp.
      - major
@@ -56,7 +58,8 @@ First review
      - The ramp's CPU time was under-budgeted.
      - major
      - KLU and a 5 ps step limit tried before the netlist grew; ramp bench given 30 minutes.
-     - CPU time and accepted steps printed by each ramp run
+     - CPU time and accepted steps printed by each ramp run: 17 to 20 minutes a corner, about 40,000 steps,
+       in the run of commit be110d2
    * - R9
      - Z and K share one 8 LSB tolerance.
      - minor
