@@ -51,14 +51,6 @@ def run(name, text, minutes=20):
     return log
 
 
-def corner_parameters():
-    """The corner's supplies as signoff sets them."""
-    try:
-        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
-    except (KeyError, ValueError):
-        raise SystemExit("SIGNOFF_VDD and SIGNOFF_VDDL must be set; run this bench through signoff") from None
-
-
 def drawn(cell):
     """True where signoff's netlist holds the cell extracted from its layout rather than its schematic."""
     from quafold.netlist import subcircuits
