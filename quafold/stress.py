@@ -5,9 +5,8 @@ import re
 import sys
 
 from quafold import deck, netlist
-from quafold.frontend import LSB
+from quafold.frontend import GATE, LSB, OUTPUTS, TOPS
 
-OUTPUTS = " ".join(f"c{m}" for m in range(16)) + " z k ou dclk"
 # the input starts at mid-scale, where the operating point converges at every corner, settles at x = -1,
 # crosses the range in 1 ns (about the slew of a full-scale sine at 490 MHz) and settles at x = 65;
 # each static level is read at the end of a clock phase in each hold
@@ -26,7 +25,7 @@ VCLKN clkn_src 0 PULSE({{cm+0.2}} {{cm-0.2}} 0.485n 30p 30p 470p 1n)
 RCLKP clkp_src clkp 50
 RCLKN clkn_src clkn 50
 XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS} quafold_analog
-.nodeset v(xdut.xfront.xring.tp0)={{vdd-1.25-0.23*(3.3-vdd)}} v(xdut.xfront.xring.tn0)={{vdd-1.25-0.23*(3.3-vdd)}} v(xdut.xfront.nb)={{1.44-0.117*vdd}}
+.nodeset v(xdut.xfront.xring.tp0)={TOPS} v(xdut.xfront.xring.tn0)={TOPS} v(xdut.xfront.nb)={GATE}
 .options method=gear reltol=1e-4
 .tran 2p 8.2n 0 5p
 """
