@@ -10,17 +10,12 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 
 * BIAS
-* Stands in for the bias block: 1.2 V over an rppd resistor sets 100 uA at tt and tracks
-* 1/R, mirrored into a unit sink diode that drives NB.
-vref vr 0 1.2
-xrref vr ra 0 rppd w=1u l=46.3u
-vam ra 0 0
-fnb vcc nb vam 1
-xmnb nb nb 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+* NPTAT drives only the block's own diode here, since the bench has no trim DACs.
+xbias vcc 0 nb nptat bias
 
-* Without a starting value for NB the operating point search begins with every sink off and
-* every HBT at zero current, where the self-heating model returns NaN and the search fails.
-.nodeset v(nb)=1.1
+* From an all-zero start the HBTs' self-heating nodes stall Newton, and the bias core is hard
+* to find when cold, so NB gets the converter's nodeset.
+.nodeset v(nb)={1.44-0.117*vdd}
 
 * CLOCK
 * 1 GHz, common mode VCC - 0.4 V, 0.2 V a side, 30 ps edges, 50 ohm per side

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from quafold.ft import SimulationError, edge_delays, ft_from_h21, read_wrdata
+from quafold.ft import edge_delays, ft_from_h21
+from quafold.waves import read_wrdata
 
 FREQ = np.logspace(6, 12, 61)
 
@@ -75,37 +76,21 @@ def test_edges_before_start_are_ignored():
     assert fall == pytest.approx(60e-12, abs=0.5e-12)
 
 
+def test_levels_away_from_zero():
+    vin = 1.5 + edges(TIME, [200e-12, 600e-12])
+    vout = 0.9 - edges(TIME, [240e-12, 660e-12])
+    rise, fall = edge_delays(TIME, vin, vout, level_in=1.5, level_out=0.9, invert=True)
+    assert rise == pytest.approx(40e-12, abs=0.5e-12)
+    assert fall == pytest.approx(60e-12, abs=0.5e-12)
+
+
 # NGSPICE OUTPUT
 
-def test_reads_wrdata(tmp_path):
-    path = tmp_path / "out.txt"
-    path.write_text(" frequency h1 h2\n 1e9 2.0 3.0\n 2e9 1.0 1.5\n")
-    names, data = read_wrdata(path, ["h1", "h2"])
-    assert names == ["frequency", "h1", "h2"]
-    assert data[1, 2] == 1.5
-
-
-def test_missing_file_raises(tmp_path):
-    with pytest.raises(SimulationError, match="missing"):
-        read_wrdata(tmp_path / "absent.txt")
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    " frequency h1\n",
-    " frequency h1\n 1e9 2.0\n 2e9\n",
-    " frequency h1\n 1e9 nan\n",
-    " frequency h1\n 1e9 Error:\n",
-])
-def test_garbled_file_raises(tmp_path, text):
-    path = tmp_path / "out.txt"
-    path.write_text(text)
-    with pytest.raises(SimulationError):
-        read_wrdata(path)
-
-
-def test_wrong_columns_raise(tmp_path):
-    path = tmp_path / "out.txt"
-    path.write_text(" frequency h2\n 1e9 2.0\n")
-    with pytest.raises(SimulationError, match="expected"):
-        read_wrdata(path, ["h1"])
+def test_h21_table_in_wrdata_layout(tmp_path):
+    """wrdata repeats the frequency before every vector; fT is read from the column of each size."""
+    path = tmp_path / "h21_0.txt"
+    columns = [FREQ, np.abs(single_pole(500, 300e9)), FREQ, np.abs(single_pole(200, 150e9))]
+    np.savetxt(path, np.column_stack(columns), fmt="% .8e")
+    table = read_wrdata(path, 2)
+    assert ft_from_h21(table[0], table[1]) == pytest.approx(300e9, rel=0.02)
+    assert ft_from_h21(table[0], table[2]) == pytest.approx(150e9, rel=0.02)
