@@ -28,21 +28,21 @@ def top_level():
     return "\n".join(lines)
 
 
-def assemble(title, body, header=None):
-    """A deck of signoff's header (or another, such as the tester's typical one), its cells, the top
-    level and the body."""
-    header = header or environment_file("SIGNOFF_HEADER")
+def assemble(title, body):
+    header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
     return f"{title}\n.include {header}\n.include {netlist}\n{top_level()}\n{body}\n.end\n"
 
 
-def run(name, text):
-    """Run one deck in the bench's own folder; any ngspice error stops the bench. The bench's time limit is
-    signoff's own."""
+def run(name, text, minutes=20):
+    """Run one deck in the bench's own folder; any ngspice error stops the bench."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SystemExit(f"{deck}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     failure = FAILED.search(log)
