@@ -15,7 +15,7 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 
 * BIAS
-* NPTAT drives only the block's own diode here, since the bench has no trim DACs.
+* the converter's own bias block
 xbias vcc 0 nb bias
 
 * From an all-zero start the HBTs' self-heating nodes stall Newton, and the bias core is hard
