@@ -34,15 +34,13 @@ def assemble(title, body):
     return f"{title}\n.include {header}\n.include {netlist}\n{top_level()}\n{body}\n.end\n"
 
 
-def run(name, text, minutes=20):
-    """Run one deck in the bench's own folder; any ngspice error stops the bench."""
+def run(name, text):
+    """Run one deck in the bench's own folder; any ngspice error stops the bench. The bench's time limit is
+    signoff's own."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise SystemExit(f"{deck}: ngspice ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     failure = FAILED.search(log)

@@ -27,6 +27,20 @@ Why it was held back:
   extracted. One HBT's thermal node fell from 3.2 K to zero within 50 ps. The slow_cold ramp gave every code
   in order. The same 1.5 ns transient of the landed converter ran through.
 
-Status: open. The next step is to find what the averaged core changes in the first picoseconds of the
-transient (the F2 dummy's fully-off preamp unit is the first suspect, since the kit's HBT self-heating stalls
-at zero current) and to give the trim DAC's level shifters and rail a start that Newton can follow.
+A first bisection of the ramp's stop at tt, on 1.5 ns transients of the same deck:
+
+| Bias block | Trim DACs | Core | Transient |
+|---|---|---|---|
+| with the PTAT branch | attached | extracted | stops at 60 ps |
+| with the PTAT branch | attached | schematic | stops at 70 ps |
+| with the PTAT branch | none | schematic | stops at 70 ps |
+| without the PTAT branch | none | extracted | stops at 60 ps |
+| without the PTAT branch | none | schematic, with or without averaging | runs |
+
+So the PTAT branch of the bias block and the extracted core each stop it on their own. Neither the F2
+dummy's fully-off preamp unit nor the folder outputs' common-mode resistor is the cause: the transient
+still stopped with each of them taken out.
+
+Status: open. The next step is to find what the PTAT branch (a copy of the core mirror into a diode of four
+units) does to the bias core in the first picoseconds, and which of the extraction's 3,300 capacitors
+makes the transient stiff.
