@@ -29,7 +29,7 @@ def corner_frequency(frequency, gain):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    x, ring = frontend.sweep("bandwidth_dc", frontend.FINE, low=8.0, high=40.0, step=0.25)
+    x, ring = frontend.sweep("bandwidth_dc", frontend.FINE, low=13.0, high=35.0, step=0.5)
     # ring output m crosses at x = m + 16 near mid-scale
     crossings = []
     for m, signal in enumerate(ring):
@@ -38,13 +38,16 @@ def main():
         if len(near) != 1:
             raise SystemExit(f"bandwidth: ring output {m} crosses {len(near)} times near x = {m + 16}")
         crossings.append(float(near[0]))
+    # one operating point near the middle of the crossings starts every point's own
+    guess = frontend.operating_point("bandwidth_op", float(np.mean(crossings)))
     stimulus = frontend.FRONT.replace("RINP inp_src inp 50", "VACP inp_src inp_ac DC 0 AC 0.5\nRINP inp_ac inp 50")
     stimulus = stimulus.replace("RINN inn_src inn 50", "VACN inn_src inn_ac DC 0 AC -0.5\nRINN inn_ac inn 50")
     runs = []
     for m, level in enumerate(crossings):
         runs.append(f"alter VX dc = {level:.4f}\nac dec 40 1e8 4e10\nwrdata bandwidth_{m}.txt mag({RING[m]})")
-    body = stimulus + ".control\n" + "\n".join(runs) + "\n.endc\n"
-    deck.run("bandwidth", deck.assemble("quafold bandwidth: input pins to ring outputs", body))
+    body = stimulus + guess + "\n.control\n" + "\n".join(runs) + "\n.endc\n"
+    log = deck.run("bandwidth", deck.assemble("quafold bandwidth: input pins to ring outputs", body))
+    print(f"{log.count('gmin stepping completed')} of 16 points needed gmin stepping")
     corners = []
     for m in range(16):
         table = read_wrdata(folder / f"bandwidth_{m}.txt", 1)

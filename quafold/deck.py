@@ -28,8 +28,10 @@ def top_level():
     return "\n".join(lines)
 
 
-def assemble(title, body):
-    header = environment_file("SIGNOFF_HEADER")
+def assemble(title, body, header=None):
+    """A deck of signoff's header (or another, such as the tester's typical one), its cells, the top
+    level and the body."""
+    header = header or environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
     return f"{title}\n.include {header}\n.include {netlist}\n{top_level()}\n{body}\n.end\n"
 

@@ -1,4 +1,4 @@
-.subckt bias VCC VSS NB
+.subckt bias VCC VSS NB NPTAT
 
 * The Brokaw pair holds vbg at its zero-TC level and the follower xmf drives vbg into xrref, so the
 * follower carries vbg / R(rppd). The output mirror copies that current into the NB diode.
@@ -39,6 +39,11 @@ xmpd fd fd VCC VCC sg13_hv_pmos w=10u l=2u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u p
 xmpo NB fd VCC VCC sg13_hv_pmos w=10u l=2u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmnb NB NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
+* PTAT OUTPUT
+* The trim DACs mirror NPTAT in unit cells of xmnpt's size, so the trim unit is 20 uA over its m.
+xmpt NPTAT pg VCC VCC sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; copy of xmp1, 20 uA at 27 C
+xmnpt NPTAT NPTAT VSS VSS sg13_hv_nmos w=4u l=4u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA units
+
 * CASCODE BIAS
 * A cascode's copy at 20 uA sets vcasc one Vgs above vbg. Its current returns through xrref and
 * scales the follower's current by 1/1.1, which the trim of xrref includes.
@@ -53,9 +58,10 @@ xmsd su VCC VSS VSS sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xminj x su VCC VCC sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
-* vbg and fd run across the block, NB to its edge
+* vbg and fd run across the block, NB and NPTAT to its edge
 cwvbg vbg VSS 10f
 cwfd fd VSS 10f
 cwnb NB VSS 10f
+cwnptat NPTAT VSS 10f
 
 .ends bias

@@ -4,7 +4,7 @@ Quafold is a 6-bit, 1 GS/s folding and interpolating ADC hard macro for IHP SG13
 receive path of an optical-link chip. It converts a 1.0 Vpp differential input with four cascaded-pair
 folders (folding factor 4), a resistor interpolation ring that makes sixteen phases from four, nineteen
 master-slave CML comparators and a pipelined Gray-code encoder. Production trim of the four folder offsets
-is to hold static linearity to half an LSB; its solver is built, its DACs not yet.
+is to hold static linearity to half an LSB; the trim is not built yet.
 
 ```
 INP,INN -> input followers -> differential rppd strings -> 17 taps -+-> fine folders F0..F3 -> ring -> 16 comparators -+
@@ -68,8 +68,7 @@ export PATH=$PWD/.venv/bin:$PATH
 
 `make ramp` runs the whole macro at typical, transistors and encoder together, converting a 128-sample
 ramp through 50 ohm at 1 GS/s (`CORNER=slow_cold` picks another corner). `make test` runs the Python tests,
-then `signoff run` on every configuration in `signoff/`. `make ft` rebuilds the npn13G2 tables in `doc/ft/`. `make trim LEVELS=file` reads the 63
-transition levels that a tester takes at typical and 27 C and writes the four folder trim codes.
+then `signoff run` on every configuration in `signoff/`. `make ft` rebuilds the npn13G2 tables in `doc/ft/`.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, beside ngspice 45 (with
 d_cosim), Icarus Verilog and Python 3.11. Only a run whose last line is SIGNOFF PASS is signed off. Items not
