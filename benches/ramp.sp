@@ -64,14 +64,20 @@ CDUNR unr 0 10f
 CDCLK dclk 0 10f
 
 * KLU needs the shunts to get through the operating point at every corner; it cut the step time by a third.
-* The codes need no more than reltol = 1e-3 and a 10 ps step limit, which halve the accepted steps.
-.options method=gear reltol=1e-3 klu rshunt=3e8
+* The codes need no more than reltol = 1e-3 and a 10 ps step limit, which halve the accepted steps. Gear
+* at 10 ps lost the step within 60 ps of the start at tt, where trapezoidal integration runs through.
+.options method=trap reltol=1e-3 klu rshunt=3e8
 .tran 2p 142n 0 10p
 
 .meas tran ivcc avg i(VCC) from=6n to=134n
 .meas tran analog_power_mw param='-ivcc*vdd*1000'
 
 .control
+* At 105 C gmin and source stepping lose the bias core once the trim DACs hang on NPTAT, while a transient
+* from zero finds the operating point. At -40 C that transient stalls and the stepping works.
+if $temp > 50
+  optran 0 0 0 100p 300n 0
+end
 save i(vcc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)
 run
 wrdata ramp_out.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)

@@ -34,6 +34,11 @@ RINN inn_src inn 50
 .options method=gear reltol=1e-4 rshunt=1e8 itl2=200 gmin=1e-10
 """ % {"half": LSB / 2}
 
+# At 105 C gmin and source stepping lose the bias core of the whole converter once the trim DACs hang on
+# NPTAT, while a transient from zero finds the operating point. At -40 C that transient stalls and the
+# stepping works. ngspice knows the corner's temperature as $temp.
+HOT_START = "if $temp > 50\n  optran 0 0 0 100p 300n 0\nend\n"
+
 # the folder trim pins, four bits a folder, least significant first; code 7 trims nothing
 TRIM_PINS = [f"trim{k}_{bit}" for k in range(4) for bit in range(4)]
 ZERO_CODES = (7, 7, 7, 7)
@@ -92,6 +97,59 @@ wrdata {name}_high.txt {saved}
     return x, columns
 
 
+def slow_sweeps(name, vectors, passes, low=-2.0, high=66.0, header=None):
+    """One transient that sweeps x from low to high once for each set of trim codes in passes, at 1 LSB a
+    microsecond, and returns [(x, columns)] for each pass.
+    Every DC sweep and every further analysis starts with its own operating point, which takes about 1,700
+    Newton iterations under gmin stepping, against 6 a point for this sweep. The circuit settles in
+    nanoseconds, so the sweep is static to 0.01 LSB, and the codes change on the way back down."""
+    for codes in passes:
+        trim_sources(codes)
+    span = high - low
+    times, levels = [0.0, 2.0, 12.0], [32.0, 32.0, low]
+    windows, switches = [], []
+    for number in range(len(passes)):
+        start = times[-1]
+        windows.append((start, start + span))
+        times += [start + span]
+        levels += [high]
+        if number < len(passes) - 1:
+            switches.append(start + span + 5.0)
+            times += [start + span + 10.0]
+            levels += [low]
+    stop = times[-1]
+
+    ramp = " ".join(f"{t:g}u {v:g}" for t, v in zip(times, levels))
+    trims = []
+    for k in range(4):
+        for bit in range(4):
+            values = ["{vddl}" if int(codes[k]) >> bit & 1 else "0" for codes in passes]
+            points = [f"0 {values[0]}"]
+            for at, before, after in zip(switches, values, values[1:]):
+                points += [f"{at:g}u {before}", f"{at + 0.01:g}u {after}"]
+            trims.append(f"VTRIM{k}_{bit} trim{k}_{bit} 0 PWL({' '.join(points)})")
+    circuit = (SOURCES.replace("VX xs 0 32", f"VX xs 0 PWL({ramp})") + "VDDL vddl 0 {vddl}\n" + "\n".join(trims)
+               + f"\nXDUT vcc vddl 0 inp inn {' '.join(RING_NODES)}\n+ {' '.join(TRIM_PINS)} quafold_ring\n")
+    saved = " ".join(f"({vector})" for vector in vectors)
+    control = f"""
+.control
+tran 1u {stop:g}u 0 1u
+wrdata {name}.txt v(xs) {saved}
+.endc
+"""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    deck.run(name, deck.assemble(f"quafold {name}: slow sweeps up to the comparators", circuit + control, header))
+    table = read_wrdata(folder / f"{name}.txt", len(vectors) + 1)
+    time = table[0] * 1e6
+    sweeps = []
+    for start, end in windows:
+        inside = (time >= start - 1e-6) & (time <= end + 1e-6)
+        if np.count_nonzero(inside) < span / 2:
+            raise SystemExit(f"{name}: only {np.count_nonzero(inside)} points between {start:g} and {end:g} us")
+        sweeps.append((table[1][inside], [column[inside] for column in table[2:]]))
+    return sweeps
+
+
 def operating_point(name, level, circuit=None):
     """The operating point at one input level, as .nodeset text for later decks: of the whole front end, or
     of another circuit swept by a source VX.
@@ -99,7 +157,7 @@ def operating_point(name, level, circuit=None):
     which otherwise takes up to a minute with the comparators attached. KLU speeds this first solution by
     three, but ngspice runs out of memory with KLU and a full set of nodesets, so later decks go without it."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    steps = f".options klu\n.control\nalter VX dc = {level:.4f}\nop\nprint all > {name}.txt\n.endc\n"
+    steps = f".options klu\n.control\n{HOT_START}alter VX dc = {level:.4f}\nop\nprint all > {name}.txt\n.endc\n"
     deck.run(name, deck.assemble(f"quafold {name}: operating point", (circuit or FRONT) + steps))
     return nodesets(folder / f"{name}.txt")
 

@@ -1,6 +1,7 @@
 """Linearity bench: the tester's DC threshold sweep of each die at typical and 27 C, the trim codes that
 `make trim` would write, then the sweep at the bench's own corner with those codes held."""
 
+import hashlib
 import os
 import sys
 from pathlib import Path
@@ -11,16 +12,43 @@ from quafold import deck, frontend, trim
 from quafold.tester import write_typical_header
 from quafold.transitions import fine_transitions, linearity
 
+# The tester's sweep of a die is the same deck at every corner, so each is kept under a digest of its
+# header, its cells and the sweep's code, and the runs of the other corners read it.
+TESTER_LEVELS = deck.ROOT / "build" / "tester"
 
-def levels(name, codes=frontend.ZERO_CODES, header=None):
-    # A 1 LSB grid halves the sweep; linear interpolation between its points places a crossing within
-    # 0.01 LSB of a cubic fit on a 0.5 LSB grid.
-    x, comparators = frontend.sweep(name, frontend.FINE, low=-2.0, high=66.0, step=1.0,
-                                    circuit=frontend.ring(codes), header=header)
+
+def transitions(name, sweep):
+    x, comparators = sweep
     try:
         return fine_transitions(x, comparators)
     except ValueError as error:
         raise SystemExit(f"linearity: {name}: {error}") from None
+
+
+def tester_key(header):
+    digest = hashlib.sha256()
+    lines = [line for line in Path(header).read_text().splitlines() if not line.startswith("*")]
+    digest.update("\n".join(lines).encode())
+    digest.update(deck.environment_file("SIGNOFF_NETLIST").read_bytes())
+    digest.update(deck.top_level().encode())
+    digest.update(Path(frontend.__file__).read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def tester_levels(header):
+    kept = TESTER_LEVELS / f"{tester_key(header)}.txt"
+    if kept.is_file():
+        levels = np.loadtxt(kept)
+        if levels.shape == (trim.TRANSITIONS,) and np.all(np.isfinite(levels)):
+            print(f"tester sweep read from {kept.name}")
+            return levels
+    (sweep,) = frontend.slow_sweeps("tester", frontend.FINE, [frontend.ZERO_CODES], header=header)
+    levels = transitions("tester", sweep)
+    TESTER_LEVELS.mkdir(parents=True, exist_ok=True)
+    partial = kept.with_suffix(f".{os.getpid()}")
+    np.savetxt(partial, levels, fmt="%.6f")
+    partial.replace(kept)
+    return levels
 
 
 def shift_per_code(before, after, codes):
@@ -38,13 +66,17 @@ def main():
         raise SystemExit(f"linearity: {error}") from None
 
     # TESTER AT TYPICAL, 27 C
-    tested = levels("tester", header=typical)
+    tested = tester_levels(typical)
     tested_fit = trim.solve(tested)
     codes = trim.codes(tested_fit, warn=lambda text: print(f"linearity: {text}", file=sys.stderr))
 
     # THE CORNER, UNTRIMMED AND TRIMMED
-    untrimmed = tested if os.environ.get("SIGNOFF_CORNER") == "tt" else levels("untrimmed")
-    trimmed = levels("trimmed", codes)
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        (sweep,) = frontend.slow_sweeps("trimmed", frontend.FINE, [codes])
+        untrimmed, trimmed = tested, transitions("trimmed", sweep)
+    else:
+        plain, held = frontend.slow_sweeps("corner", frontend.FINE, [frontend.ZERO_CODES, codes])
+        untrimmed, trimmed = transitions("untrimmed", plain), transitions("trimmed", held)
     try:
         before, after = linearity(untrimmed), linearity(trimmed)
     except ValueError as error:
