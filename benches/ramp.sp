@@ -73,11 +73,6 @@ CDCLK dclk 0 10f
 .meas tran analog_power_mw param='-ivcc*vdd*1000'
 
 .control
-* At 105 C gmin and source stepping lose the bias core once the trim DACs hang on NPTAT, while a transient
-* from zero finds the operating point. At -40 C that transient stalls and the stepping works.
-if $temp > 50
-  optran 0 0 0 100p 300n 0
-end
 save i(vcc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)
 run
 wrdata ramp_out.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)

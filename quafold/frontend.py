@@ -34,11 +34,6 @@ RINN inn_src inn 50
 .options method=gear reltol=1e-4 rshunt=1e8 itl2=200 gmin=1e-10
 """ % {"half": LSB / 2}
 
-# At 105 C gmin and source stepping lose the bias core of the whole converter once the trim DACs hang on
-# NPTAT, while a transient from zero finds the operating point. At -40 C that transient stalls and the
-# stepping works. ngspice knows the corner's temperature as $temp.
-HOT_START = "if $temp > 50\n  optran 0 0 0 100p 300n 0\nend\n"
-
 # the folder trim pins, four bits a folder, least significant first; code 7 trims nothing
 TRIM_PINS = [f"trim{k}_{bit}" for k in range(4) for bit in range(4)]
 ZERO_CODES = (7, 7, 7, 7)
@@ -157,7 +152,7 @@ def operating_point(name, level, circuit=None):
     which otherwise takes up to a minute with the comparators attached. KLU speeds this first solution by
     three, but ngspice runs out of memory with KLU and a full set of nodesets, so later decks go without it."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    steps = f".options klu\n.control\n{HOT_START}alter VX dc = {level:.4f}\nop\nprint all > {name}.txt\n.endc\n"
+    steps = f".options klu\n.control\nalter VX dc = {level:.4f}\nop\nprint all > {name}.txt\n.endc\n"
     deck.run(name, deck.assemble(f"quafold {name}: operating point", (circuit or FRONT) + steps))
     return nodesets(folder / f"{name}.txt")
 

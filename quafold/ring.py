@@ -71,7 +71,7 @@ def main():
     saved = ohms + nodes + base
     body = frontend.FRONT + replicas + f"""
 .control
-{frontend.HOT_START}save all {' '.join(base)}
+save all {' '.join(base)}
 dc VX {START} {STOP} {STEP}
 wrdata ring_points.txt {' '.join(saved)}
 .endc

@@ -5,7 +5,7 @@ import re
 import sys
 
 from quafold import deck, netlist
-from quafold.frontend import HOT_START, LSB, OUTPUTS, TRIM_PINS, trim_sources
+from quafold.frontend import LSB, OUTPUTS, TRIM_PINS, trim_sources
 
 # the input starts at mid-scale, where the operating point converges at every corner, settles at x = -1,
 # crosses the range in 1 ns (about the slew of a full-scale sine at 490 MHz) and settles at x = 65;
@@ -42,7 +42,7 @@ def main():
     lv = sorted({node for _, model, nodes in found if model.startswith("sg13_lv") for node in nodes.values() if node != "0"})
     if not npn or not lv:
         raise SystemExit(f"stress: found {len(npn)} npn13G2 and {len(lv)} sg13_lv terminals under the top; expected both")
-    lines = [".control", HOT_START, "run"]
+    lines = [".control", "run"]
     for n, (path, nodes) in enumerate(npn):
         lines += [f"let vce{n} = v({nodes['c']}) - v({nodes['e']})", f"meas tran peak_vce{n} max vce{n} from=1.5n", f"meas tran low_vce{n} min vce{n} from=1.5n"]
     for n, node in enumerate(lv):
