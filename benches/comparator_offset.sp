@@ -10,7 +10,7 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 
 * BIAS
-xbias vcc 0 nb nptat bias
+xbias vcc 0 nb nptat ns bias
 .nodeset v(nb)={1.44-0.117*vdd}
 
 * CLOCK

@@ -63,7 +63,8 @@ CDOVR ovr 0 10f
 CDUNR unr 0 10f
 CDCLK dclk 0 10f
 
-* KLU needs the shunts to get through the operating point at every corner; it cut the step time by a third.
+* KLU cut the step time by a third. quafold/ramp.py runs this deck and tries stronger or weaker shunts
+* where the operating point is not found with these.
 * The codes need no more than reltol = 1e-3 and a 10 ps step limit, which halve the accepted steps. Gear
 * at 10 ps lost the step within 60 ps of the start at tt, where trapezoidal integration runs through.
 .options method=trap reltol=1e-3 klu rshunt=3e8

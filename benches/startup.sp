@@ -7,7 +7,7 @@ bias startup: settling of NB, NPTAT, the bandgap voltage and the unit sink curre
 
 * FAST RAMP
 vccf vccf 0 pwl(0 0 {tfast} {vdd})
-xbiasf vccf 0 nbf nptatf bias
+xbiasf vccf 0 nbf nptatf nsf bias
 cnbf nbf 0 9.5p
 cnptatf nptatf 0 3.5p
 xloadf vccf nbf 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -16,7 +16,7 @@ vsensef df 0 1.0
 
 * SLOW RAMP
 vccs vccs 0 pwl(0 0 {tslow} {vdd})
-xbiass vccs 0 nbs nptats bias
+xbiass vccs 0 nbs nptats nss bias
 cnbs nbs 0 9.5p
 cnptats nptats 0 3.5p
 xloads vccs nbs 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u

@@ -16,7 +16,7 @@ vddl vddl 0 {vddl}
 
 * BIAS
 * NPTAT drives only the block's own diode here, since the bench has no trim DACs.
-xbias vcc 0 nb nptat bias
+xbias vcc 0 nb nptat ns bias
 
 * From an all-zero start the HBTs' self-heating nodes stall Newton, and the bias core is hard
 * to find when cold, so NB gets the converter's nodeset.

@@ -8,7 +8,7 @@ vcc vcc 0 {vdd}
 vddl vddl 0 1.08
 btk tk 0 v = temper + 273.15 ; kelvin, for the PTAT scaling
 rtk tk 0 1k
-xbias vcc 0 nb nptat bias
+xbias vcc 0 nb nptat ns bias
 
 * The bias core has more than one operating point when cold, so NB gets the converter's nodeset.
 .nodeset v(nb)={1.44-0.117*vdd}

@@ -151,9 +151,10 @@ The T rows come from the review of the revised plan.
      - 6 of 80 linearity runs stopped at their first point in the bias core, so the bench could not judge 20
        seeds.
      - major
-     - Open. The start-up bench settled all 20 seeds at slow_cold, so the failures are numerical rather than
-       a second state. The DC sweeps now carry 100 Mohm from every node, 0.1 nS across every junction and 200
-       iterations a point, and 2 of 20 seeds at slow_cold still stopped in the next run.
+     - The start-up bench settled all 20 seeds at slow_cold, so the failures are numerical rather than a
+       second state. Each linearity run now finds one operating point and sweeps by a slow transient from it,
+       and every deck of the converter runs again with other shunts from every node when its operating point
+       is not found.
      - ``linearity`` bench, 20 seeds at every corner; ``startup`` bench under mismatch, run by hand outside CI
    * - S5
      - The comparator and timing benches fed NB from an ideal 1.2 V source and a current-controlled source.
@@ -164,10 +165,10 @@ The T rows come from the review of the revised plan.
    * - S6
      - The schematic core reached only 1.84 GHz at slow_cold before any wiring.
      - major
-     - The schematic figure is printed under its own stretch row, and the drawn core (``layout/fold_core.py``)
-       has its own configuration. Moving the dominant pole is open.
-     - ``bandwidth`` bench: row ``bandwidth_schematic``; ``signoff/fold_core.toml``, ``core`` bench: row
-       ``core_bandwidth``, on the extracted core
+     - The drawn core's folder outputs were brought from about 140 fF to 45 to 50 fF, which took the core
+       from 1.44 to 2.31 GHz at tt, but it reaches 1.90 GHz at slow_hot. Margin in the schematic is open.
+     - ``bandwidth`` bench: row ``bandwidth``; ``signoff/fold_core.toml``, ``core`` bench: row
+       ``core_bandwidth``, both on the extracted core
    * - T1
      - Four trim bits over a range of 8 sigma left 1.2 mV of rounding, and a steered DAC with no zero code
        left a perfect folder one unit off.
@@ -197,11 +198,11 @@ The T rows come from the review of the revised plan.
        outputs, while only 61.5 mW remained under the power row.
      - critical
      - Narrow cascodes between the trim cells and the folder loads. The dominant pole is open, as in S6.
-     - ``bandwidth`` bench with the extended strings and the trim attached: rows ``bandwidth`` and
-       ``bandwidth_schematic``; ``ramp`` bench: row ``analog_power``
+     - ``bandwidth`` bench with the extended strings and the trim attached: row ``bandwidth``; ``ramp``
+       bench: row ``analog_power``
    * - T5
      - 702 npn13G2 at the revised plan's counts would take about 33 minutes a corner in the ramp.
      - major
      - Instance counts held to about 600 npn13G2 in the analog part; the comparators are unchanged.
-     - ``ramp`` bench prints ``cpu_s`` and ``accepted_steps`` at every corner; ``stress`` bench prints
-       ``npn_devices``
+     - ``ramp`` bench prints ``cpu_s``, ``accepted_steps``, ``npn_devices`` and ``npn_steps_million`` at
+       every corner

@@ -184,7 +184,7 @@ def natural(name):
 
 # ROUTING
 class Tracks:
-    """Straight wires collected by net: Metal3 columns at one x, Metal4 lines at one y."""
+    """Straight wires collected by net: Metal3 columns at one x, Metal4 or Metal5 lines at one y."""
 
     def __init__(self):
         self.columns = {}
@@ -193,36 +193,45 @@ class Tracks:
     def column(self, net, x, y):
         self.columns.setdefault((net, snap(x)), []).append(y)
 
-    def line(self, net, y, x):
-        self.lines.setdefault((net, snap(y)), []).append(x)
+    def line(self, net, y, x, metal=4):
+        self.lines.setdefault((net, snap(y), metal), []).append(x)
 
     def draw(self, cell):
         for (net, x), ys in self.columns.items():
             if max(ys) > min(ys):
                 wire(cell, 3, x, min(ys), x, max(ys), TRACK_WIDTH)
-        for (net, y), xs in self.lines.items():
+        for (net, y, metal), xs in self.lines.items():
             if max(xs) > min(xs):
-                wire(cell, 4, min(xs), y, max(xs), y, LINE_WIDTH)
+                wire(cell, metal, min(xs), y, max(xs), y, LINE_WIDTH)
 
 
-def drop(cell, tracks, net, x, y_from, y_to):
-    """A Metal3 column from a Metal3 pad down or up to the Metal4 line of its net."""
+def drop(cell, tracks, net, x, y_from, y_to, metal=4):
+    """A Metal3 column from a Metal3 pad down or up to the Metal4 or Metal5 line of its net."""
     tracks.column(net, x, y_from)
     tracks.column(net, x, y_to)
-    tracks.line(net, y_to, x)
-    via(cell, x, y_to, 3, 4)
+    tracks.line(net, y_to, x, metal)
+    via(cell, x, y_to, 3, metal)
 
 
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.6
 LINE_WIDTH = 0.4
 LINE_PITCH = 1.0
+TRUNK_FIRST = 4.5    # channel centre to the first pair of trunks
+TRUNK_PITCH = 2.0
+ROW_SHIFT = 4.0      # keeps the two rows' output tracks apart where both cross the channel
+TURN_PITCH = 3.0     # the turn's two preamp outputs swing opposite
 
 
 # STAGE COLUMNS
 UNIT_PITCH = 7.6
-PATTERN = {1: "AB", 2: "ABBA", 3: "ABBAAB", 4: "ABBABAAB"}   # A and B units from the bottom, common centroid
-TRACK_ORDER = ["EA", "EB", "INA", "INB", "PA", "PB", "FA", "FB", "OUTA", "OUTB", "TPRE", "TFOLD", "PT", "VCC"]
+PATTERN = {1: "AB", 2: "ABBA", 3: "ABBAAB", 4: "ABBABAAB"}   # A and B units from the row's first slot, common centroid
+# The preamp outputs run next to the units, beside nets that move with them, with a wide gap between the
+# two, whose swings are opposite. The tracks left of them carry no Metal4 pads in the row, so the averaging
+# lines from the next column can cross them.
+TRACK_ORDER = ["OUTB", "PB", "PA", "INB", "INA", "EA", "EB", "FA", "FB", "TFOLD", "TPRE", "PT", "VCC"]
+SPACING = {"OUTB": 1.2, "PB": 1.8, "PA": 1.2}   # to the next track
+LEFT_TRACK = -3.6   # OUTA, over the gap to the next column, far from OUTB
 FIRST_TRACK = 3.9
 RESISTOR_GAP = 0.5   # pSD to pSD
 BODY_FIRST = -2.7
@@ -230,7 +239,10 @@ NEXT_UNIT = 0.2 + 0.31 + 3.35 + 0.14   # EXTBlock edge to the next column's npn 
 
 
 class Column:
-    """One stage: its units in a column at x0, one Metal3 track a net, its resistors stacked on the right."""
+    """One stage: its units in a column at x0, one Metal3 track a net, its resistors stacked on the right.
+
+    The lower row stacks units and resistors upward from y0, the upper row downward.
+    """
 
     def __init__(self, name, subckt, outside, cells):
         ports, body = cells[subckt]
@@ -242,10 +254,12 @@ class Column:
                           for _, (a, b, *_), model, p in body if model.lower() == "rppd"]
         named = [node for node in TRACK_ORDER if node in ports or node in self.locals(body)]
         rest = sorted({node for node in self.locals(body) if node not in named and self.net(node) != "VSS"})
-        order = [self.net(node) for node in named + rest if self.net(node) != "VSS"]
-        self.tracks = {}
-        for net in order:
-            self.tracks.setdefault(net, FIRST_TRACK + len(self.tracks) * TRACK_PITCH)
+        self.tracks = {self.net("OUTA"): LEFT_TRACK}
+        x = FIRST_TRACK
+        for node in named + rest:
+            if self.net(node) != "VSS" and self.net(node) not in self.tracks:
+                self.tracks[self.net(node)] = x
+                x += SPACING.get(node, TRACK_PITCH)
         self.pairs = []
         for collector, _, _ in self.units:
             if not any(collector in pair for pair in self.pairs):
@@ -254,6 +268,7 @@ class Column:
                 else:
                     self.pairs.append([collector])
         self.extra = []
+        self.x0, self.y0, self.sign, self.far = 0.0, 0.0, 1, 0.0
 
     def net(self, node):
         return self.outside.get(node, f"{self.name}.{node}")
@@ -285,37 +300,51 @@ class Column:
             start += size
         return placed
 
-    def draw(self, cell, unit, x0, sizes, tracks, columns):
-        """Units, stubs, resistors and their head lines; returns the top of the column."""
+    def draw(self, cell, unit, sizes, tracks, columns, turns):
+        """Units, stubs, resistors and their head lines.
+
+        A head whose track lies in the other row goes to `turns`, with the height of the same place in the
+        owner's stack, which is free there.
+        """
         used = set()
         for slot, (collector, base, emitter) in self.slots(sizes):
-            y = slot * UNIT_PITCH
+            y = self.y0 + self.sign * slot * UNIT_PITCH
             used.add(slot)
-            cell.add(gdstk.Reference(unit, (x0, y)))
+            cell.add(gdstk.Reference(unit, (self.x0, y)))
             for net, level, (low, high), centre in ((collector, 1, (1.02, 1.26), 1.14),
                                                     (base, 1, (-1.25, -1.01), -1.13),
                                                     (emitter, 2, (-0.2, 0.2), 0.0)):
-                tx = x0 + self.tracks[net]
-                rect(cell, METAL[level], x0 + 0.5, y + low, tx + VIA_PAD / 2, y + high)
+                tx = self.x0 + self.tracks[net]
+                start = self.x0 + 0.5
+                if tx < self.x0:
+                    # the Metal1 VSS strap lies to the left, so the stub goes over it on Metal2
+                    start, level = self.x0 - 0.6, 2
+                    via(cell, start, y + centre, 1, 2)
+                rect(cell, METAL[level], start, y + low, tx, y + high)
                 via(cell, tx, y + centre, level, 3)
                 tracks.column(net, tx, y + centre)
         for slot in range(sum(sizes)):
             if slot not in used:
-                dummy_unit(cell, unit, x0, slot * UNIT_PITCH)
+                dummy_unit(cell, unit, self.x0, self.y0 + self.sign * slot * UNIT_PITCH)
+        # both output tracks start at the collector of the folding unit farthest from the channel
+        self.far = self.y0 + self.sign * sum(sizes[:-1]) * UNIT_PITCH + 1.14
 
-        x = x0 + self.resistor_x()
-        y = BODY_FIRST
+        x = self.x0 + self.resistor_x()
+        along = BODY_FIRST
         for low_net, high_net, w, l in self.resistors + self.extra:
+            y = self.y0 + along if self.sign > 0 else self.y0 - along - l
             heads = rppd(cell, x, y, w, l)
             for net, (hx, hy) in zip((low_net, high_net), heads):
                 owner = self if net in self.tracks else next(c for c in columns if net in c.tracks)
-                tx = columns[owner] + owner.tracks[net]
                 via(cell, hx, hy, 1, 4)
+                if owner.sign != self.sign:
+                    turns.append((net, hx, hy, owner, owner.y0 + owner.sign * self.sign * (hy - self.y0)))
+                    continue
+                tx = owner.x0 + owner.tracks[net]
                 wire(cell, 4, hx, hy, tx, hy, TRACK_WIDTH)
                 via(cell, tx, hy, 3, 4)
                 tracks.column(net, tx, hy)
-            y += l + 2 * (RPPD_HEAD + 0.18) + RESISTOR_GAP
-        return max((sum(sizes) - 1) * UNIT_PITCH + NPN["outline"][3], y - RESISTOR_GAP - RPPD_HEAD - 0.18)
+            along += l + 2 * (RPPD_HEAD + 0.18) + RESISTOR_GAP
 
 
 # TOP
@@ -330,83 +359,129 @@ def build(netlist, top_name, path):
     stages = [Column(name, model, nodes, cells) for name, nodes, model, _ in body if model in cells]
     resistors = [(name, nodes[0], nodes[1], microns(p["w"]), microns(p["l"]))
                  for name, nodes, model, p in body if model.lower() == "rppd"]
+    half = len(stages) // 2
+    upper, lower = stages[:half], stages[half:]
+
+    # averaging resistors in the left column of their two, the turn's in the lower row
     inner = {net for column in stages for net in column.tracks} - set(ports)
     for name, a, b, w, l in resistors:
         if a in inner and b in inner:
-            next(c for c in stages if a in c.tracks or b in c.tracks).extra.append((a, b, w, l))
+            holders = [c for c in stages if a in c.tracks or b in c.tracks]
+            owner = holders[0] if all(c in upper for c in holders) else holders[-1]
+            owner.extra.append((a, b, w, l))
     sizes = [max(column.counts()[index] if index < len(column.pairs) else 0 for column in stages)
              for index in range(max(len(column.pairs) for column in stages))]
-    height = (sum(sizes) - 1) * UNIT_PITCH
+    span = (sum(sizes) - 1) * UNIT_PITCH
 
-    # row of columns, a dummy column at each end
-    dummy_pitch = 2 * NPN["outline"][2] + 0.5
-    x0 = {}
+    # ROWS
+    # The upper row runs left to right and the lower one back from the right, both with their folding
+    # pairs next to the channel between them, so that every output track is short.
+    outputs = sorted({tuple(sorted(c.pairs[-1], key=natural)) for c in stages}, key=lambda pair: natural(pair[0]))
+    reach = TRUNK_FIRST + (len(outputs) - 1) * TRUNK_PITCH + 0.5
+    centre = span + NPN["outline"][3] + reach
+    row_width = max(sum(c.width() for c in row) for row in (upper, lower))
     x = 0.0
-    for column in stages:
-        x0[column] = x
+    for column in upper:
+        column.x0, column.y0, column.sign = x, centre + reach - NPN["outline"][1] + span, -1
         x += column.width()
-    ends = [-dummy_pitch, x]
-    for x in ends:
-        for slot in range(sum(sizes)):
-            dummy_unit(top, unit, x, slot * UNIT_PITCH)
-    column_top = max(column.draw(top, unit, x0[column], sizes, tracks, x0) for column in stages)
-
-    # VSS strap on every column, one line under the row
-    strap = (NPN["strap"][0] + NPN["strap"][1]) / 2
-    y_vss = NPN["outline"][1] - 0.8
-    y_edge = y_vss - 1.0
-    for x in list(x0.values()) + ends:
-        rect(top, METAL[1], x + NPN["strap"][0], y_vss - VIA_PAD / 2, x + NPN["strap"][1],
-             height + NPN["outline"][3] - 0.2)
-        via(top, x + strap, y_vss, 1, 4)
-        tracks.line("VSS", y_vss, x + strap)
-    label(top, 4, ends[0] + strap, y_vss, "VSS")
-
-    # lower channel of supply and folder outputs
-    # Every collector track rises to the top line, so that all collectors see one vertical length.
-    outputs = []
+    x = row_width - ROW_SHIFT
+    for column in lower:
+        x -= column.width()
+        column.x0 = x
+    dummy_pitch = 2 * NPN["outline"][2] + 0.5
+    rows = []
+    for row in (upper, lower):
+        ordered = sorted(row, key=lambda c: c.x0)
+        ends = [ordered[0].x0 - dummy_pitch, ordered[-1].x0 + ordered[-1].width()]
+        rows.append((row, ends, row[0].sign))
+        for x in ends:
+            for slot in range(sum(sizes)):
+                dummy_unit(top, unit, x, row[0].y0 + row[0].sign * slot * UNIT_PITCH)
+    turns = []
     for column in stages:
-        pair = sorted(column.pairs[-1], key=natural)
-        if pair not in outputs:
-            outputs.append(pair)
-    outputs.sort(key=lambda pair: natural(pair[0]))
-    channel = ["VCC"] + [net for pair in outputs for net in pair]
-    y_channel = {net: column_top + 1.0 + index * LINE_PITCH for index, net in enumerate(channel)}
-    y_reach = max(y_channel.values())
+        column.draw(top, unit, sizes, tracks, stages, turns)
 
-    # taps that more than one column takes, joined under the row
+    # VSS straps, VSS lines and shared taps
+    y_outer = {-1: upper[0].y0 + NPN["outline"][3], 1: NPN["outline"][1]}
     uses = {}
     for column in stages:
         for net in column.tracks:
-            if net in ports and net not in y_channel:
-                uses[net] = uses.get(net, 0) + 1
-    shared = sorted((net for net, count in uses.items() if count > 1), key=natural)
-    y_shared = {net: y_edge - 1.0 - index * LINE_PITCH for index, net in enumerate(shared)}
-    for column in stages:
-        for net, tx in column.tracks.items():
-            if net in y_channel:
-                via(top, x0[column] + tx, y_channel[net], 3, 4)
-                tracks.column(net, x0[column] + tx, y_channel[net])
-                tracks.column(net, x0[column] + tx, y_reach if net != "VCC" else y_channel[net])
-                tracks.line(net, y_channel[net], x0[column] + tx)
-            elif net in ports:
-                tracks.column(net, x0[column] + tx, y_edge)
-                if net in y_shared:
-                    drop(top, tracks, net, x0[column] + tx, y_edge, y_shared[net])
+            if net in ports and not net.startswith("M"):
+                uses.setdefault(net, set()).add(column.sign)
+    shared = sorted((net for net in uses if sum(net in c.tracks for c in stages) > 1), key=natural)
+    strap = sum(NPN["strap"]) / 2
+    y_line = {}
+    for row, ends, sign in rows:
+        out = -sign
+        y_vss = y_outer[sign] + out * 0.8
+        y_edge = y_vss + out * 1.0
+        y_line[("VSS", sign)] = y_vss
+        for index, net in enumerate(shared):
+            y_line[(net, sign)] = y_edge + out * (1.0 + index * LINE_PITCH)
+        y_inner = centre - sign * (reach + 0.2)
+        for x in [c.x0 for c in row] + ends:
+            rect(top, METAL[1], x + NPN["strap"][0], y_vss - out * VIA_PAD / 2, x + NPN["strap"][1], y_inner)
+            via(top, x + strap, y_vss, 1, 4)
+            tracks.line("VSS", y_vss, x + strap)
+        for column in row:
+            for net, tx in column.tracks.items():
+                if net not in uses:
+                    continue
+                tracks.column(net, column.x0 + tx, y_edge)
+                if net in shared:
+                    drop(top, tracks, net, column.x0 + tx, y_edge, y_line[(net, sign)])
                 else:
-                    label(top, 3, x0[column] + tx, y_edge + 0.2, net)
-    for net, y in y_shared.items():
-        label(top, 4, min(tracks.lines[(net, snap(y))]), y, net)
-    for net in channel:
-        tracks.line(net, y_channel[net], ends[0])
-        label(top, 4, ends[0], y_channel[net], net)
+                    label(top, 3, column.x0 + tx, y_edge - out * 0.2, net)
+
+    # turn and row joins at the right end
+    right = max(ends[1] for _, ends, _ in rows) + NPN["outline"][2] + 1.0
+    for index, (net, hx, hy, owner, y_other) in enumerate(turns):
+        x = right + index * TURN_PITCH
+        tx = owner.x0 + owner.tracks[net]
+        wire(top, 4, hx, hy, x, hy, TRACK_WIDTH)
+        wire(top, 4, x, y_other, tx, y_other, TRACK_WIDTH)
+        for point, y in ((x, hy), (x, y_other), (tx, y_other)):
+            via(top, point, y, 3, 4)
+            tracks.column(net, point, y)
+    both = ["VSS"] + [net for net in shared if len(uses[net]) == 2]
+    for index, net in enumerate(both):
+        x = right + len(turns) * TURN_PITCH + index * LINE_PITCH
+        for sign in (-1, 1):
+            via(top, x, y_line[(net, sign)], 3, 4)
+            tracks.column(net, x, y_line[(net, sign)])
+            tracks.line(net, y_line[(net, sign)], x)
+    label(top, 4, rows[1][1][0] + strap, y_line[("VSS", 1)], "VSS")
+    for net in shared:
+        sign = 1 if 1 in uses[net] else -1
+        y = y_line[(net, sign)]
+        label(top, 4, min(tracks.lines[(net, snap(y), 4)]), y, net)
+
+    # FOLDER OUTPUTS
+    # Metal5 trunks in the channel, each folder's two mirrored about its centre line. Two partners stay
+    # 9 um apart, beyond the extractor's 8 um coupling halo, since their swings are opposite.
+    y_trunk = {}
+    for index, (first, second) in enumerate(outputs):
+        offset = TRUNK_FIRST + index * TRUNK_PITCH
+        y_trunk[first], y_trunk[second] = centre + offset, centre - offset
+    stubs = dict.fromkeys(y_trunk, 0.0)
+    for column in stages:
+        for net in column.pairs[-1]:
+            drop(top, tracks, net, column.x0 + column.tracks[net], column.far, y_trunk[net], 5)
+            stubs[net] += abs(y_trunk[net] - column.far)
 
     ring = [r for r in resistors if all(net in ports and net.startswith("M") for net in (r[1], r[2]))]
-    loads = [r for r in resistors if r not in ring and (r[1] in channel[1:] or r[2] in channel[1:])]
+    loads = [r for r in resistors if r not in ring and (r[1] in y_trunk or r[2] in y_trunk)]
     supplies = [r for r in resistors if r not in ring and r not in loads and not (r[1] in inner and r[2] in inner)]
-    if ring or loads:
-        middle = x0[stages[len(stages) // 2]]
-        draw_passives(top, tracks, channel, y_channel, middle, y_reach, ring, loads, supplies, outputs)
+    left = min(ends[0] for _, ends, _ in rows) - NPN["outline"][2] - 3.0
+    draw_passives(top, tracks, ring, loads, supplies, outputs, y_trunk, stubs, centre, left,
+                  y_line[("VCC", -1)])
+
+    # a folder's two trunks run the same length
+    for pair in outputs:
+        xs = [x for net in pair for x in tracks.lines[(net, snap(y_trunk[net]), 5)]]
+        for net in pair:
+            tracks.line(net, y_trunk[net], min(xs), 5)
+            tracks.line(net, y_trunk[net], max(xs), 5)
 
     tracks.draw(top)
     library.add(top)
@@ -426,29 +501,20 @@ def clear_x(low, high, taken, space=0.8):
     raise ValueError("no room for a drop")
 
 
-def draw_passives(cell, tracks, channel, y_channel, middle, y_reach, ring, loads, supplies, outputs):
-    # upper channel, joined to the lower one inside the middle column's unit zone
-    y_upper = {net: y_reach + 2.0 + index * LINE_PITCH for index, net in enumerate(channel)}
-    for index, net in enumerate(channel):
-        x = middle - 2.7 + index * TRACK_PITCH
-        for y in (y_channel[net], y_upper[net]):
-            via(cell, x, y, 3, 4)
-            tracks.column(net, x, y)
-            tracks.line(net, y, x)
-    zone = (middle - 3.2, middle + 2.6)
-    y_base = max(y_upper.values()) + 0.2
+def draw_passives(cell, tracks, ring, loads, supplies, outputs, y_trunk, stubs, centre, right, y_vcc_line):
+    x_first, x_end, taken = draw_ring(cell, tracks, ring, right, centre, y_trunk)
 
-    # folder loads: each folder's two loads mirrored about the array's centre, a dummy at each end
-    by_net = {(a if a in channel[1:] else b): (a, b, w, l) for _, a, b, w, l in loads}
+    # folder loads above the channel, common centroid, a dummy at each end
+    by_net = {(a if a in y_trunk else b): (a, b, w, l) for _, a, b, w, l in loads}
     order = [pair[0] for pair in outputs] + [pair[1] for pair in reversed(outputs)]
     w, l = by_net[order[0]][2:]
     row = [None] + [by_net[net] for net in order] + [None]
     pitch = w + 1.2
-    left = zone[0] - 3.0 - len(row) * pitch
-    y = y_base + 2.3
-    upper_nets = sorted({b if a in channel[1:] else a for a, b, _, _ in by_net.values()}, key=natural)
+    left = (x_first + x_end) / 2 - (len(row) * pitch - 1.2) / 2
+    y = max(y_trunk.values()) + 2.0
+    upper_nets = sorted({b if a in y_trunk else a for a, b, _, _ in by_net.values()}, key=natural)
     y_top = {net: y + l + 1.5 + index * LINE_PITCH for index, net in enumerate(upper_nets)}
-    taken = []
+    partner = {a: b for pair in outputs for a, b in (pair, pair[::-1])}
     for index, load in enumerate(row):
         x = left + index * pitch
         heads = rppd(cell, x, y, w, l)
@@ -456,40 +522,45 @@ def draw_passives(cell, tracks, channel, y_channel, middle, y_reach, ring, loads
             rect(cell, METAL[1], x + 0.02, heads[0][1] - 0.15, x + w - 0.02, heads[1][1] + 0.15)
             continue
         a, b = load[:2]
-        output, upper = (a, b) if a in channel[1:] else (b, a)
-        for net, (hx, hy), target in ((output, heads[0], y_upper), (upper, heads[1], y_top)):
+        output, upper = (a, b) if a in y_trunk else (b, a)
+
+        # Both loads of a folder drop past the lower of its two trunks, and the one with the shorter
+        # stubs in the array goes further by the difference, so the two outputs carry the same wire.
+        hx = clear_x(x + 0.3, x + w - 0.3, taken)
+        via(cell, hx, heads[0][1], 1, 3)
+        drop(cell, tracks, output, hx, heads[0][1], y_trunk[output], 5)
+        bottom = min(y_trunk[output], y_trunk[partner[output]])
+        tracks.column(output, hx, bottom - max(0.0, stubs[partner[output]] - stubs[output]))
+        via(cell, heads[1][0], heads[1][1], 1, 3)
+        drop(cell, tracks, upper, heads[1][0], heads[1][1], y_top[upper])
+
+    # common-mode resistors from VCC
+    y = max(y_top.values()) + 1.5
+    x = left
+    w, l = max((r[3], r[4]) for r in supplies)
+    y_vcc = y + w + 1.5
+    for _, a, b, _, _ in sorted(supplies, key=lambda r: natural(r[1] if r[1] in y_top else r[2])):
+        lower, vcc = (a, b) if a in y_top else (b, a)
+        heads = rppd(cell, x, y, w, l, along="x")
+        for net, (hx, hy), target in ((lower, heads[0], y_top), (vcc, heads[1], {vcc: y_vcc})):
             via(cell, hx, hy, 1, 3)
             drop(cell, tracks, net, hx, hy, target[net])
-        taken.append(heads[1][0])
-
-    # common-mode resistors from VCC, above the loads
-    y = max(y_top.values()) + 2.5
-    supplies = sorted(supplies, key=lambda r: natural(r[1] if r[1] in y_top else r[2]))
-    x = left + len(row) * pitch - 1.2
-    y_vcc = y + max(r[4] for r in supplies) + 1.5 if supplies else None
-    for _, a, b, w, l in supplies:
-        x -= w
-        lower, upper = (a, b) if a in y_top else (b, a)
-        heads = rppd(cell, x, y, w, l)
-        hx = clear_x(x, x + w, taken)
-        via(cell, hx, heads[0][1], 1, 3)
-        drop(cell, tracks, lower, hx, heads[0][1], y_top[lower])
-        via(cell, heads[1][0], heads[1][1], 1, 3)
-        drop(cell, tracks, upper, heads[1][0], heads[1][1], y_vcc)
-        x -= 1.2
-    feed = min(x, left) - 1.5
-    feeds = [y_upper["VCC"]] + ([y_vcc] if supplies else []) + ([y_top["VCC"]] if "VCC" in y_top else [])
-    for y in feeds:
+        x += l + 2 * (RPPD_HEAD + 0.18) + 1.0
+    feed = x_first - 2.0
+    for y in (y_vcc, y_vcc_line):
         via(cell, feed, y, 3, 4)
         tracks.column("VCC", feed, y)
         tracks.line("VCC", y, feed)
-
-    if ring:
-        draw_ring(cell, tracks, ring, y_upper, zone[1] + 3.0, y_base)
+    tracks.line("VCC", y_vcc, x)
 
 
-def draw_ring(cell, tracks, ring, y_upper, x_first, y_base):
-    """The ring in two rows, the first half above the second, so that nodes m and m + N/2 are side by side."""
+def draw_ring(cell, tracks, ring, right, centre, y_trunk):
+    """The ring in two rows about the channel's centre line, M0 to M15 above M16 to M31, so that nodes m
+    and m + 16 are side by side; it ends at `right`.
+
+    The nodes that close it, M0 and M16, each sit at both ends, where their trunks, which pass over the
+    whole ring, join them. Returns the ring's ends and the x of every Metal3 pad in it.
+    """
     links = {}
     for segment in ring:
         links.setdefault(segment[1], []).append(segment)
@@ -508,13 +579,12 @@ def draw_ring(cell, tracks, ring, y_upper, x_first, y_base):
     l = max(s[4] for s in ring)
     pitch = l + 2 * RPPD_HEAD + 0.7   # keeps pSD and EXTBlock of neighbours 0.34 apart
     gap = (pitch - l) / 2
+    x_first = right - 2.0 - half * pitch
+    rows_apart = 2 * 0.18 + 0.8
 
-    y_return_low = y_base + 1.2
-    y_low = y_return_low + 1.2
-    y_high = y_low + w + 2 * 0.18 + 0.8
-    y_return_high = y_high + w + 1.2
-    pad_high = y_high + w / 2
-    for row, y_row, offset, first in ((0, y_high, -0.3, 0), (1, y_low, 0.3, half)):
+    taken = []
+    for row, y_row, offset, first in ((0, centre + rows_apart / 2, -0.3, 0),
+                                      (1, centre - rows_apart / 2 - w, 0.3, half)):
         names = [nodes[(first + j) % len(nodes)] for j in range(half + 1)]
         for j in range(half):
             x = x_first + j * pitch
@@ -522,23 +592,17 @@ def draw_ring(cell, tracks, ring, y_upper, x_first, y_base):
             rppd(cell, x + gap, y_row, segment[3], segment[4], along="x")
         for j, net in enumerate(names):
             x = x_first + j * pitch
-            rect(cell, METAL[1], x - gap + 0.13, y_row + 0.02, x + gap - 0.13, y_row + w - 0.02)
-            via(cell, x + offset, y_row + w / 2, 1, 3)
-            tracks.column(net, x + offset, y_row + w / 2)
+            # the last pad of the lower row moves out, away from the upper row's, whose drop passes it
+            out = 1.2 if (row, j) == (1, half) else 0.0
+            rect(cell, METAL[1], x - gap + 0.13, y_row + 0.02, x + gap - 0.13 + out, y_row + w - 0.02)
+            pad = y_row + w / 2
+            via(cell, x + offset + out, pad, 1, 3)
+            taken.append(x + offset + out)
             if j < half:
-                label(cell, 3, x + offset, y_row + w / 2, net)
-            if net in y_upper and j < half:
-                tracks.column(net, x + offset, pad_high)
-                drop(cell, tracks, net, x + offset, y_row + w / 2, y_upper[net])
-
-    # the two wraps, each back along its own row
-    end = x_first + half * pitch
-    for net, x_from, x_to, y in ((nodes[half], end - 0.3, x_first + 0.3, y_return_high),
-                                 (nodes[0], end + 0.3, x_first - 0.3, y_return_low)):
-        for x in (x_from, x_to):
-            via(cell, x, y, 3, 4)
-            tracks.column(net, x, y)
-            tracks.line(net, y, x)
+                label(cell, 3, x + offset, pad, net)
+            if net in y_trunk:
+                drop(cell, tracks, net, x + offset + out, pad, y_trunk[net], 5)
+    return x_first, x_first + half * pitch, taken
 
 
 def main(path, netlist="spice/fold_core.sp", top_name="fold_core"):

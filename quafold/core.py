@@ -34,7 +34,7 @@ VAC ac 0 DC 0 AC 1
 .options method=gear reltol=1e-4 rshunt=3e8 itl2=200 gmin=1e-10
 
 * BIAS AND TAILS
-XBIAS vcc 0 nb nptat bias
+XBIAS vcc 0 nb nptat ns bias
 CNPTAT nptat 0 3.5p                            ; the trim DACs' 68 unit gates
 XTAILS {TAILS} 0 nb fold_tails
 .nodeset v(nb)={{1.44-0.117*vdd}}
@@ -132,7 +132,7 @@ dc VX 32 {high} {step}
 wrdata {name}_high.txt {saved}
 .endc
 """
-    deck.run(name, deck.assemble(f"quafold {name}: DC sweep of the core", circuit + control))
+    deck.run_until_solved(name, deck.assemble(f"quafold {name}: DC sweep of the core", circuit + control))
     down = read_wrdata(folder / f"{name}_low.txt", len(FINE))
     up = read_wrdata(folder / f"{name}_high.txt", len(FINE))
     x = np.concatenate([down[0][::-1], up[0][1:]])
@@ -151,13 +151,12 @@ def main():
     levels = crossings(x, outputs)
 
     # OPERATING POINTS AND AC
-    # Every point needs gmin stepping for the held latches. KLU takes it in about 20 s at tt; nodesets
-    # from a neighbouring operating point made it take 190 s with KLU and 400 s without.
-    runs = [f"alter VX dc = {level:.4f}\nac dec 40 1e8 4e10\nwrdata core_{m}.txt mag({FINE[m]})"
-            for m, level in enumerate(levels)]
-    body = bare + COMPARATORS + ".options klu\n.control\n" + "\n".join(runs) + "\n.endc\n"
-    log = deck.run("core", deck.assemble("quafold core: string taps to ring outputs", body))
-    print(f"{log.count('gmin stepping completed')} of 16 points needed gmin stepping")
+    # Every point needs gmin stepping for the held latches, about 20 s under KLU at tt; nodesets from a
+    # neighbouring operating point made it take 190 s with KLU and 400 s without. Each point is a deck of
+    # its own, so that one point's hard operating point does not void the others.
+    for m, level in enumerate(levels):
+        body = bare + COMPARATORS + f".options klu\n.control\nalter VX dc = {level:.4f}\nac dec 40 1e8 4e10\nwrdata core_{m}.txt mag({FINE[m]})\n.endc\n"
+        deck.run_until_solved(f"core_{m}", deck.assemble("quafold core: string taps to ring outputs", body))
 
     corners = []
     for m, level in enumerate(levels):

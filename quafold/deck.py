@@ -51,6 +51,39 @@ def run(name, text):
     return log
 
 
+# Shunts from every node to try on an operating point, likeliest first. Above about 70 C ngspice's first
+# Newton step leaves the npn13G2's inner collector node singular, and the converter then reaches its
+# operating point only with stronger shunts (33 nS, 0.1 uA at 3 V), which at -40 C lose it instead.
+SHUNTS_COLD = ("3e8", "1e8", "5e7", "2e8", "3e7")
+SHUNTS_HOT = ("3e7", "5e7", "1e8", "2e7", "3e8")
+
+
+def shunt_order():
+    temperature = os.environ.get("SIGNOFF_TEMP", "27")
+    try:
+        hot = float(temperature) > 50
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_TEMP is '{temperature}', not a temperature") from None
+    return SHUNTS_HOT if hot else SHUNTS_COLD
+
+
+def run_until_solved(name, text):
+    """Run a deck with each shunt in turn until its operating point is found. The solution is the same,
+    only Newton's path to it differs; the log says which shunt served."""
+    if "\n.end\n" not in text:
+        raise ValueError(f"{name}: the deck has no .end line")
+    failures = []
+    for shunt in shunt_order():
+        try:
+            log = run(name, text.replace("\n.end\n", f"\n.options rshunt={shunt}\n.end\n"))
+        except SystemExit as failure:
+            failures.append(f"with rshunt = {shunt}: {failure}")
+            continue
+        print(f"{name}: solved with rshunt = {shunt}")
+        return log
+    raise SystemExit(f"{name}: no operating point " + "; ".join(failures))
+
+
 def drawn(cell):
     """True where signoff's netlist holds the cell extracted from its layout rather than its schematic."""
     from quafold.netlist import subcircuits

@@ -84,7 +84,7 @@ dc VX 32 {high} {step}
 wrdata {name}_high.txt {saved}
 .endc
 """
-    deck.run(name, deck.assemble(f"quafold {name}: DC sweep up to the comparators", (circuit or RING) + control, header))
+    deck.run_until_solved(name, deck.assemble(f"quafold {name}: DC sweep up to the comparators", (circuit or RING) + control, header))
     down = read_wrdata(folder / f"{name}_low.txt", len(vectors))
     up = read_wrdata(folder / f"{name}_high.txt", len(vectors))
     x = np.concatenate([down[0][::-1], up[0][1:]])
@@ -133,7 +133,7 @@ wrdata {name}.txt v(xs) {saved}
 .endc
 """
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    deck.run(name, deck.assemble(f"quafold {name}: slow sweeps up to the comparators", circuit + control, header))
+    deck.run_until_solved(name, deck.assemble(f"quafold {name}: slow sweeps up to the comparators", circuit + control, header))
     table = read_wrdata(folder / f"{name}.txt", len(vectors) + 1)
     time = table[0] * 1e6
     sweeps = []
@@ -153,7 +153,7 @@ def operating_point(name, level, circuit=None):
     three, but ngspice runs out of memory with KLU and a full set of nodesets, so later decks go without it."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     steps = f".options klu\n.control\nalter VX dc = {level:.4f}\nop\nprint all > {name}.txt\n.endc\n"
-    deck.run(name, deck.assemble(f"quafold {name}: operating point", (circuit or FRONT) + steps))
+    deck.run_until_solved(name, deck.assemble(f"quafold {name}: operating point", (circuit or FRONT) + steps))
     return nodesets(folder / f"{name}.txt")
 
 

@@ -48,7 +48,7 @@ def main():
     for n, node in enumerate(lv):
         lines += [f"meas tran lv{n}_{state} find v({node}) at={time}" for state, time in SETTLED.items()]
     lines.append(".endc")
-    log = deck.run("stress", deck.assemble("quafold stress: peak VCE and lv terminal levels", STIMULUS + "\n".join(lines)))
+    log = deck.run_until_solved("stress", deck.assemble("quafold stress: peak VCE and lv terminal levels", STIMULUS + "\n".join(lines)))
     values = {name: float(value) for name, value in re.findall(r"(?m)^(peak_vce\d+|low_vce\d+|lv\d+_\w+)\s*=\s*(\S+)", log)}
     expected = 2 * len(npn) + len(lv) * len(SETTLED)
     if len(values) != expected:

@@ -80,7 +80,7 @@ XCOU OUN OUP CKP18 CKN18 CPOU CNOU VCC VSS NB comparator
 + TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
 
 * BIAS
-XBIAS VCC VSS NB NPTAT bias
+XBIAS VCC VSS NB NPTAT NS bias
 
 * OPERATING POINT
 * the string tops and the sinks' gate follow the corner's Vbe, which moves with VCC across the corners
@@ -89,8 +89,8 @@ XBIAS VCC VSS NB NPTAT bias
 * INPUT BUFFERS AND REFERENCE STRINGS
 XBUFP INP TP0 VCC VSS NB input_buffer
 XBUFN INN TN0 VCC VSS NB input_buffer
-XSTRP TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 VSS NB ref_string
-XSTRN TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 VSS NB ref_string
+XSTRP TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 VSS NS ref_string
+XSTRN TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 VSS NS ref_string
 
 * FINE FOLDERS AND RING
 XCORE TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18

@@ -1,4 +1,4 @@
-.subckt ref_string TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 VSS NB
+.subckt ref_string TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 VSS NS
 
 * segments
 * tap 0 is the top, driven by the input follower; taps 0 and 18 lie one segment beyond the full scale
@@ -23,7 +23,7 @@ XR17 TAP16 TAP17 VSS rppd w=60u l=0.611u
 XR18 TAP17 TAP18 VSS rppd w=60u l=0.611u
 
 * string sink
-XS TAP18 NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=78 as=3.4p ad=1.9p ps=21.4u pd=10.8u   ; 7.8 mA, 78 unit sinks
+XS TAP18 NS VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=78 as=3.4p ad=1.9p ps=21.4u pd=10.8u   ; 7.8 mA, 78 unit sinks
 
 * wire loads
 CW0 TAP0 VSS 8f                                ; each tap runs about 100 um to its pairs

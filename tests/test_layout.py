@@ -82,3 +82,13 @@ def test_drops_keep_their_spacing():
     assert all(abs(x - other) >= 0.8 for other in taken)
     with pytest.raises(ValueError):
         fold_core.clear_x(1.0, 2.0, [1.5])
+
+
+def test_output_tracks_flank_the_units(tmp_path):
+    path = tmp_path / "pair.sp"
+    path.write_text(NETLIST)
+    cells = fold_core.read_netlist(path)
+    column = fold_core.Column("XS", "pair", cells["pair"][0], cells)
+    left, right = column.tracks["OUTA"], column.tracks["OUTB"]
+    assert left < -fold_core.NPN["outline"][2] < fold_core.NPN["outline"][2] < right
+    assert column.tracks["PA"] - column.tracks["PB"] >= 1.5

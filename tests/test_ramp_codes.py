@@ -95,6 +95,6 @@ def test_npn_count_of_the_schematic(tmp_path):
 def test_npn_count_needs_the_cells(tmp_path):
     with pytest.raises(SystemExit, match="cells.spice is missing"):
         npn_count(tmp_path)
-    (tmp_path / "cells.spice").write_text(".subckt bias VCC VSS NB NPTAT\n.ends bias\n")
+    (tmp_path / "cells.spice").write_text(".subckt bias VCC VSS NB NPTAT NS\n.ends bias\n")
     with pytest.raises(SystemExit, match="not defined"):
         npn_count(tmp_path)

@@ -9,7 +9,10 @@ l = 0.611 um) is 30 % head, while the reference resistor that sets the string cu
 Between tt and slow_hot their ratio falls by 5.1 %, against 0.7 % at slow_cold and +0.4 % at fast_hot, and
 the input follower's self-heating adds about 1 %.
 
-Status: open. The scale error is a gain error of the whole converter, which the best-fit INL and the trim
-solver's gain term remove, and fine and coarse thresholds move together. Longer segments would lower the
-head share only at a large cost in tap capacitance (about 150 fF a segment for 5 %). A string current set by
-its own reference resistor, made of units of the segment's length, would track, and is the planned fix.
+Fix: the bias block has a second follower on the reference follower's gate, which puts the bandgap voltage
+across 23 rppd units of the segments' own length (w = 1 um, l = 0.611 um), and the strings' sinks copy that
+current (NS) in place of NB. The segment drop now stays within 0.6 % over the four corners against 6 %
+before, from an operating point of the bias block with one sink unit and one segment at each corner. The
+folder sweep at slow_hot then put every threshold in its place (no sign errors, symmetry 1.37 %).
+
+Status: closed.
