@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from quafold import deck
+from quafold.tester import TEMPERATURE as TESTER_TEMPERATURE
 from quafold.waves import read_wrdata
 
 LSB = 15.625e-3
@@ -84,7 +85,8 @@ dc VX 32 {high} {step}
 wrdata {name}_high.txt {saved}
 .endc
 """
-    deck.run_until_solved(name, deck.assemble(f"quafold {name}: DC sweep up to the comparators", (circuit or RING) + control, header))
+    deck.run_until_solved(name, deck.assemble(f"quafold {name}: DC sweep up to the comparators", (circuit or RING) + control, header),
+                          temperature=None if header is None else TESTER_TEMPERATURE)
     down = read_wrdata(folder / f"{name}_low.txt", len(vectors))
     up = read_wrdata(folder / f"{name}_high.txt", len(vectors))
     x = np.concatenate([down[0][::-1], up[0][1:]])
@@ -133,7 +135,9 @@ wrdata {name}.txt v(xs) {saved}
 .endc
 """
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    deck.run_until_solved(name, deck.assemble(f"quafold {name}: slow sweeps up to the comparators", circuit + control, header))
+    # a header of its own is the tester's, at 27 C
+    deck.run_until_solved(name, deck.assemble(f"quafold {name}: slow sweeps up to the comparators", circuit + control, header),
+                          temperature=None if header is None else TESTER_TEMPERATURE)
     table = read_wrdata(folder / f"{name}.txt", len(vectors) + 1)
     time = table[0] * 1e6
     sweeps = []

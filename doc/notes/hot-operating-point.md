@@ -25,10 +25,15 @@ Fix: none in the circuits. No change to the bias block or the trim DAC removes t
 so both blocks stay as they were. A transient start (`optran`) was tried and dropped: in 300 ns it left the
 bias core unsettled, with no error. Every deck of the converter now runs again with other shunts from every
 node when its operating point is not found (`deck.run_until_solved`): 33 nS a node first when hot and 3.3 nS
-first otherwise, then others between 3.3 and 50 nS. At fast_hot the whole ramp deck found its point with
-20 nS after failing with 33, 10 and 3.3 nS. The operating point is the same, only Newton's path to
+first otherwise, then two others between 3.3 and 33 nS, three tries in all. At fast_hot the whole ramp deck
+found its point with 20 nS after failing with 33, 10 and 3.3 nS. The operating point is the same, only Newton's path to
 it differs, and each bench prints the shunt that served. At 33 nS the shunts take up to 0.1 uA from a node,
 which shows in the ring check as 0.18 mV against 0.00001 mV at the colder corners.
 
-Status: worked round. Whether every seed and corner finds its point is a matter of chance, so every run
-names its shunt.
+Even the all-zero state cannot be solved at 105 C: a transient from zero with the supplies ramped over
+2 us stopped at its first time point, in the bias core's Nx = 1 device. On the DC sweep deck of one
+mismatch die at fast_hot no shunt from 10 to 100 Mohm found the point, with or without the strings' own
+reference branch in the bias block.
+
+Status: open. Whether a deck finds its point at 105 C depends on the die and the netlist, and the runs that
+do not are listed as open items.
