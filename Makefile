@@ -56,10 +56,5 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is printed whole once both are done.
 signoff: rtl layout
-	@mkdir -p build; status=0; pids=""; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
-	exit $$status
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

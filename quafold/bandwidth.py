@@ -27,24 +27,13 @@ def corner_frequency(frequency, gain):
     return float(10 ** (np.log10(frequency[k - 1]) + share * (np.log10(frequency[k]) - np.log10(frequency[k - 1]))))
 
 
-def ac_corner(name, circuit, level, vector):
-    """The -3 dB frequency of one vector in an AC deck of its own, at the input level x."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    body = circuit + f".options klu\n.control\nalter VX dc = {level:.4f}\nac dec 40 1e8 4e10\nwrdata {name}.txt mag({vector})\n.endc\n"
-    deck.run_until_solved(name, deck.assemble(f"quafold {name}: small-signal gain", body))
-    table = read_wrdata(folder / f"{name}.txt", 1)
-    try:
-        return corner_frequency(table[0], table[1])
-    except ValueError as error:
-        raise SystemExit(f"{name}: {error}") from None
-
-
 # One ring output at each of the four interpolation phases and behind each of the four folders; ring output
 # 10 was the slowest of the 16 in every run of the core bench.
 OUTPUTS = (0, 5, 10, 15)
 
 
 def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     ((x, ring),) = frontend.slow_sweeps("bandwidth_dc", frontend.FINE, [frontend.ZERO_CODES], low=13.0, high=35.0)
     # ring output m crosses at x = m + 16 near mid-scale
     crossings = {}
@@ -61,7 +50,13 @@ def main():
     stimulus = stimulus.replace("RINN inn_src inn 50", "VACN inn_src inn_ac DC 0 AC -0.5\nRINN inn_ac inn 50")
     corners = []
     for m, level in crossings.items():
-        corners.append(ac_corner(f"bandwidth_{m}", stimulus, level, RING[m]))
+        body = stimulus + f".options klu\n.control\nalter VX dc = {level:.4f}\nac dec 40 1e8 4e10\nwrdata bandwidth_{m}.txt mag({RING[m]})\n.endc\n"
+        deck.run_until_solved(f"bandwidth_{m}", deck.assemble("quafold bandwidth: input pins to ring outputs", body))
+        table = read_wrdata(folder / f"bandwidth_{m}.txt", 1)
+        try:
+            corners.append(corner_frequency(table[0], table[1]))
+        except ValueError as error:
+            raise SystemExit(f"bandwidth: ring output {m}: {error}") from None
         print(f"ring_{m}_crossing_x = {level:.3f}")
         print(f"ring_{m}_f3db_ghz = {corners[-1] / 1e9:.3f}")
     lowest = min(corners) / 1e9

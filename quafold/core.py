@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from quafold import deck, frontend
-from quafold.bandwidth import ac_corner
-from quafold.waves import zero_crossings
+from quafold.bandwidth import corner_frequency
+from quafold.waves import read_wrdata, zero_crossings
 
 TAPS = 19
 SEGMENT_DROP = 2 * frontend.LSB
@@ -120,6 +120,25 @@ print segment_ohm > core_segment.txt
     return segment_resistance(folder / "core_segment.txt")
 
 
+def sweep(circuit, name, low, high, step):
+    """Sweep x outward from mid-scale and stitch both halves, as the converter's own sweep does."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    saved = " ".join(f"({vector})" for vector in FINE)
+    control = f"""
+.control
+dc VX 32 {low} {-step}
+wrdata {name}_low.txt {saved}
+dc VX 32 {high} {step}
+wrdata {name}_high.txt {saved}
+.endc
+"""
+    deck.run_until_solved(name, deck.assemble(f"quafold {name}: DC sweep of the core", circuit + control))
+    down = read_wrdata(folder / f"{name}_low.txt", len(FINE))
+    up = read_wrdata(folder / f"{name}_high.txt", len(FINE))
+    x = np.concatenate([down[0][::-1], up[0][1:]])
+    return x, [np.concatenate([a[::-1], b[1:]]) for a, b in zip(down[1:], up[1:])]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     segment = measure_segment(folder)
@@ -128,16 +147,24 @@ def main():
     # The comparators stay out of the sweep: their held latches make every DC point a hard one, and
     # their base currents, equal on both nodes of a pair, do not move a crossing.
     bare = SUPPLIES + taps(segment)
-    x, outputs = frontend.sweep("core_dc", FINE, low=13.0, high=35.0, step=0.5, circuit=bare)
+    x, outputs = sweep(bare, "core_dc", low=13.0, high=35.0, step=0.5)
     levels = crossings(x, outputs)
 
     # OPERATING POINTS AND AC
     # Every point needs gmin stepping for the held latches, about 20 s under KLU at tt; nodesets from a
     # neighbouring operating point made it take 190 s with KLU and 400 s without. Each point is a deck of
     # its own, so that one point's hard operating point does not void the others.
+    for m, level in enumerate(levels):
+        body = bare + COMPARATORS + f".options klu\n.control\nalter VX dc = {level:.4f}\nac dec 40 1e8 4e10\nwrdata core_{m}.txt mag({FINE[m]})\n.endc\n"
+        deck.run_until_solved(f"core_{m}", deck.assemble("quafold core: string taps to ring outputs", body))
+
     corners = []
     for m, level in enumerate(levels):
-        corners.append(ac_corner(f"core_{m}", bare + COMPARATORS, level, FINE[m]))
+        table = read_wrdata(folder / f"core_{m}.txt", 1)
+        try:
+            corners.append(corner_frequency(table[0], table[1]))
+        except ValueError as error:
+            raise SystemExit(f"core: ring output {m}: {error}") from None
         print(f"ring_{m}_crossing_x = {level:.3f}")
         print(f"ring_{m}_f3db_ghz = {corners[-1] / 1e9:.3f}")
     print(f"f3db_ghz = {min(corners) / 1e9:.3f}")
