@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all ft rtl layout trim ramp test pytest signoff encoder-bench encoder-force
+.PHONY: all ft rtl trim ramp test pytest signoff encoder-bench encoder-force
 
 all: rtl
 
@@ -35,10 +35,6 @@ encoder-force:
 $(ENCODER_BUILD):
 	mkdir -p $@
 
-# DRAWN CORE
-layout:
-	$(PYTHON) layout/fold_core.py build/layout/fold_core.gds
-
 # TRIM
 # codes from a file of the 63 transition levels: make trim LEVELS=file [CODES=out]
 trim:
@@ -56,5 +52,5 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

@@ -10,8 +10,8 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 
 * BIAS
-* NPTAT drives only the block's own diode here, since the bench has no trim DACs.
-xbias vcc 0 nb nptat ns bias
+* the converter's own bias block
+xbias vcc 0 nb bias
 
 * From an all-zero start the HBTs' self-heating nodes stall Newton, and the bias core is hard
 * to find when cold, so NB gets the converter's nodeset.

@@ -6,16 +6,12 @@ bias loop: phase margin of the bandgap loop, broken at the follower's gate resis
 * read from a copy of it below. Both sources carry no DC, so the operating point is the macro's own.
 
 vcc vcc 0 {vdd}
-xbias vcc 0 nb nptat ns bias
+xbias vcc 0 nb bias
 
 * NB LOAD
 * 250 unit sinks at about 38 fF of gate each (AC at 100 uA, VDS 0.4 to 1 V, tt)
 cnb nb 0 9.5p
 xsinks vcc nb 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-
-* NPTAT LOAD
-* 68 unit gates of the four trim DACs at about 51 fF each
-cnptat nptat 0 3.5p
 
 * INJECTION
 ivolt xbias.x xbias.xg dc 0 ac 1

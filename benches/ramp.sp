@@ -29,27 +29,7 @@ RCLKN clkn_src clkn 50
 * RESET
 VRST rst_n 0 PWL(0 0 2n 0 2.03n {vddl})
 
-* TRIM
-* every folder at code 7, which trims nothing
-VTRIM0_0 trim0_0 0 {vddl}
-VTRIM0_1 trim0_1 0 {vddl}
-VTRIM0_2 trim0_2 0 {vddl}
-VTRIM0_3 trim0_3 0 {0}
-VTRIM1_0 trim1_0 0 {vddl}
-VTRIM1_1 trim1_1 0 {vddl}
-VTRIM1_2 trim1_2 0 {vddl}
-VTRIM1_3 trim1_3 0 {0}
-VTRIM2_0 trim2_0 0 {vddl}
-VTRIM2_1 trim2_1 0 {vddl}
-VTRIM2_2 trim2_2 0 {vddl}
-VTRIM2_3 trim2_3 0 {0}
-VTRIM3_0 trim3_0 0 {vddl}
-VTRIM3_1 trim3_1 0 {vddl}
-VTRIM3_2 trim3_2 0 {vddl}
-VTRIM3_3 trim3_3 0 {0}
-
-XDUT vcc vddl 0 inp inn clkp clkn rst_n d0 d1 d2 d3 d4 d5 ovr unr dclk
-+ trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3 quafold
+XDUT vcc vddl 0 inp inn clkp clkn rst_n d0 d1 d2 d3 d4 d5 ovr unr dclk quafold
 
 * LOADS
 * one flop pin and a short route on every output
@@ -63,12 +43,11 @@ CDOVR ovr 0 10f
 CDUNR unr 0 10f
 CDCLK dclk 0 10f
 
-* KLU cut the step time by a third. quafold/ramp.py runs this deck and tries stronger or weaker shunts
-* where the operating point is not found with these.
-* The codes need no more than reltol = 1e-3 and a 10 ps step limit, which halve the accepted steps. Gear
-* at 10 ps lost the step within 60 ps of the start at tt, where trapezoidal integration runs through.
-.options method=trap reltol=1e-3 klu rshunt=3e8
-.tran 2p 142n 0 10p
+* the string tops and the sinks' gate follow the corner's Vbe, which moves with VCC across the corners
+.nodeset v(xdut.xana.xfront.xring.tp0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.xana.xfront.xring.tn0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.xana.xfront.nb)={1.44-0.117*vdd}
+* KLU needs the shunts to get through the operating point at every corner; it cut the step time by a third
+.options method=gear reltol=1e-4 klu rshunt=3e8
+.tran 2p 142n 0 5p
 
 .meas tran ivcc avg i(VCC) from=6n to=134n
 .meas tran analog_power_mw param='-ivcc*vdd*1000'

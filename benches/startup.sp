@@ -1,4 +1,4 @@
-bias startup: settling of NB, NPTAT, the bandgap voltage and the unit sink current after supply ramps of 1 us and 1 ms
+bias startup: settling of NB, the bandgap voltage and the unit sink current after supply ramps of 1 us and 1 ms
 
 * Two copies of the bias block, one on each ramp, run in the same transient.
 
@@ -7,28 +7,25 @@ bias startup: settling of NB, NPTAT, the bandgap voltage and the unit sink curre
 
 * FAST RAMP
 vccf vccf 0 pwl(0 0 {tfast} {vdd})
-xbiasf vccf 0 nbf nptatf nsf bias
+xbiasf vccf 0 nbf bias
 cnbf nbf 0 9.5p
-cnptatf nptatf 0 3.5p
 xloadf vccf nbf 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xsensef df nbf 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 vsensef df 0 1.0
 
 * SLOW RAMP
 vccs vccs 0 pwl(0 0 {tslow} {vdd})
-xbiass vccs 0 nbs nptats nss bias
+xbiass vccs 0 nbs bias
 cnbs nbs 0 9.5p
-cnptats nptats 0 3.5p
 xloads vccs nbs 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xsenses ds nbs 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 vsenses ds 0 1.0
 
 * NB carries 9.5 pF for 250 unit sink gates (about 38 fF each, AC at 100 uA, tt); xload stands for
-* sinks drawing current, xsense is the unit sink whose current is measured at VDS = 1.0 V. NPTAT
-* carries 3.5 pF for the 68 unit gates of the four trim DACs (about 51 fF each, tt).
+* sinks drawing current, xsense is the unit sink whose current is measured at VDS = 1.0 V.
 
 .control
-save v(nbf) v(xbiasf.vbg) i(vsensef) v(nptatf) v(nbs) v(xbiass.vbg) i(vsenses) v(nptats) v(vccf) v(vccs)
+save v(nbf) v(xbiasf.vbg) i(vsensef) v(nbs) v(xbiass.vbg) i(vsenses) v(vccf) v(vccs)
 tran 10n 1.05m 0 20n
 
 * LAST TIME OUTSIDE 1 % OF THE FINAL VALUE
@@ -43,9 +40,6 @@ let outside_fast = outside_fast + (late - outside_fast) * (late gt outside_fast)
 let final = i(vsensef)[length(time) - 1]
 let late = vecmax(time * (abs(i(vsensef) / final - 1) gt 0.01))
 let outside_fast = outside_fast + (late - outside_fast) * (late gt outside_fast)
-let final = v(nptatf)[length(time) - 1]
-let late = vecmax(time * (abs(v(nptatf) / final - 1) gt 0.01))
-let outside_fast = outside_fast + (late - outside_fast) * (late gt outside_fast)
 
 let final = v(nbs)[length(time) - 1]
 let late = vecmax(time * (abs(v(nbs) / final - 1) gt 0.01))
@@ -55,9 +49,6 @@ let late = vecmax(time * (abs(v(xbiass.vbg) / final - 1) gt 0.01))
 let outside_slow = outside_slow + (late - outside_slow) * (late gt outside_slow)
 let final = i(vsenses)[length(time) - 1]
 let late = vecmax(time * (abs(i(vsenses) / final - 1) gt 0.01))
-let outside_slow = outside_slow + (late - outside_slow) * (late gt outside_slow)
-let final = v(nptats)[length(time) - 1]
-let late = vecmax(time * (abs(v(nptats) / final - 1) gt 0.01))
 let outside_slow = outside_slow + (late - outside_slow) * (late gt outside_slow)
 
 * SETTLING AFTER THE END OF EACH RAMP

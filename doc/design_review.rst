@@ -2,10 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before any circuit existed, each time by reading and hand calculation only.
-It was reviewed a third time once the first converter had run through CI, from its netlists and linearity
-runs and from a reading of the revised plan. The tables keep each finding that held, the fix now in the
-design, and the test or run that covers it. Rows whose covering part is not built yet say so, and a fix
-that is not complete says "open".
+The table keeps each finding that held, the fix now in the design, and the test or run that covers it.
+Rows whose covering part is not built yet say so, and stand in ``signoff/pending``.
 
 First review
 ------------
@@ -105,104 +103,3 @@ Second review
      - major
      - The benches print the judged figures only from the drawn core's extracted netlist.
      - rows ``bandwidth``, ``dnl`` and ``inl`` pending until the core is drawn
-
-Review of the first converter
------------------------------
-
-The S rows come from the first converter's netlists and from the linearity bench's 20 seeds a corner,
-fitted with a common offset, a gain and the four folder offsets, which is the most a perfect trim removes.
-The T rows come from the review of the revised plan.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 35 9 28 23
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - S1
-     - With one npn13G2 a side, every pair had 3.7 mV of offset sigma, so after a perfect folder trim 19
-       seeds at tt kept 0.20 LSB sigma per transition and best-fit INL of up to 0.84 LSB.
-     - critical
-     - Four preamp units and two folding units a side in every fold_core stage, each its own instance, and
-       offset averaging resistors between adjacent preamp outputs.
-     - ``linearity`` bench, 20 seeds at every corner: rows ``dnl_untrimmed`` and ``inl_untrimmed``, and
-       ``dnl`` and ``inl`` judged on the extracted core; ``perfect_trim_residual_lsb`` printed beside them
-   * - S2
-     - A trim solved at tt and held as a V/R current left INL of up to 1.42 LSB at slow_hot, because the
-       folder offsets and the ring's slope both move with temperature.
-     - major
-     - The trim current is taken from the bandgap core's PTAT output (NPTAT) in ``trim_dac``, and the folder
-       gain is set by ratios of rppd resistors.
-     - ``trim_dac`` bench at tt and slow_cold: row ``trim_current``; ``linearity`` bench prints the trim's
-       shift per code at every corner
-   * - S3
-     - Transitions 1 and 63 sat 0.34 LSB inside their places on every seed, because F1 to F3 had no fold
-       beyond the ends.
-     - major
-     - Nineteen stages from x = -4 to 68 on taps beyond both ends of the strings, so F1 and F3 lose their
-       dummies. The end stages have a quarter of the degeneration, which stands in for their missing neighbour
-       in the averaging network.
-     - ``linearity`` bench, 20 seeds, printing ``end_transitions_lsb``: rows ``dnl_untrimmed`` and
-       ``inl_untrimmed``; ``folders`` bench: rows ``folder_signs``, ``folder_symmetry``, ``overrange_flags``
-   * - S4
-     - 6 of 80 linearity runs stopped at their first point in the bias core, so the bench could not judge 20
-       seeds.
-     - major
-     - The start-up bench settled all 20 seeds at slow_cold, so the failures are numerical rather than a
-       second state. Each linearity run now finds one operating point and sweeps by a slow transient from it,
-       and every deck of the converter runs again with other shunts from every node when its operating point
-       is not found.
-     - ``linearity`` bench, 20 seeds at every corner; ``startup`` bench under mismatch, run by hand outside CI
-   * - S5
-     - The comparator and timing benches fed NB from an ideal 1.2 V source and a current-controlled source.
-     - minor
-     - Both benches instantiate ``bias``, with the converter's nodeset on NB.
-     - ``comparator`` bench: row ``comparator_resolve``; ``timing`` bench: rows ``dclk_setup`` and
-       ``dclk_hold``
-   * - S6
-     - The schematic core reached only 1.84 GHz at slow_cold before any wiring.
-     - major
-     - The drawn core's folder outputs were brought from about 140 fF to 45 to 50 fF, which took the core
-       from 1.44 to 2.31 GHz at tt, but it reaches 1.90 GHz at slow_hot. Margin in the schematic is open.
-     - ``bandwidth`` bench: row ``bandwidth``; ``signoff/fold_core.toml``, ``core`` bench: row
-       ``core_bandwidth``, both on the extracted core
-   * - T1
-     - Four trim bits over a range of 8 sigma left 1.2 mV of rounding, and a steered DAC with no zero code
-       left a perfect folder one unit off.
-     - critical
-     - A fixed unit always sinks from OUTP, so code 7 is the zero. The solver (``quafold/trim.py``) fits a
-       common offset and gain with the four folder offsets and rounds to codes. Folder offsets are reduced by
-       the units and averaging of S1.
-     - ``tests/test_trim.py``, known and random offsets, printing the residual; ``linearity`` bench: rows
-       ``dnl`` and ``inl``
-   * - T2
-     - With the switch gates on VDDL = 1.08 V at -40 C, the trim cells kept about 0.27 V and gave 12 % less
-       current than at tt, and VDDL moved the trim.
-     - major
-     - The switch gates run from a rail of about 2 V derived from VCC, through hv level shifters, with a
-       narrow cascode on each output.
-     - ``trim_dac`` bench at tt and slow_cold, codes 0, 7, 8 and 15, VDDL 1.08 and 1.32 V: row
-       ``trim_current``
-   * - T3
-     - Taps one segment lower added 31 mV to every preamp's VCE, where slow_cold already reached 1.72 V
-       against the model card's 1.6 V.
-     - major
-     - The preamps' shared drop is now 1.13 V, up from 0.9 V.
-     - ``stress`` bench with the extended strings: rows ``npn_vce_anywhere``, ``npn_vce_low`` and
-       ``npn_vce``
-   * - T4
-     - Two more segments lowered the string's pole from 4.9 to 3.9 GHz and the trim adds load at the folder
-       outputs, while only 61.5 mW remained under the power row.
-     - critical
-     - Narrow cascodes between the trim cells and the folder loads. The dominant pole is open, as in S6.
-     - ``bandwidth`` bench with the extended strings and the trim attached: row ``bandwidth``; ``ramp``
-       bench: row ``analog_power``
-   * - T5
-     - 702 npn13G2 at the revised plan's counts would take about 33 minutes a corner in the ramp.
-     - major
-     - Instance counts held to about 600 npn13G2 in the analog part; the comparators are unchanged.
-     - ``ramp`` bench prints ``cpu_s``, ``accepted_steps``, ``npn_devices`` and ``npn_steps_million`` at
-       every corner

@@ -1,5 +1,5 @@
-"""Bandwidth bench: small-signal gain from the input pins to four of the ring outputs, each biased at its
-own crossing, with the comparators as load. The lowest -3 dB frequency is the figure."""
+"""Bandwidth bench: small-signal gain from the input pins to each of the 16 ring outputs, each biased at
+its own crossing, with the comparators as load. The lowest -3 dB frequency is the figure."""
 
 import os
 import sys
@@ -27,37 +27,31 @@ def corner_frequency(frequency, gain):
     return float(10 ** (np.log10(frequency[k - 1]) + share * (np.log10(frequency[k]) - np.log10(frequency[k - 1]))))
 
 
-# One ring output at each of the four interpolation phases and behind each of the four folders; ring output
-# 10 was the slowest of the 16 in every run of the core bench.
-OUTPUTS = (0, 5, 10, 15)
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    ((x, ring),) = frontend.slow_sweeps("bandwidth_dc", frontend.FINE, [frontend.ZERO_CODES], low=13.0, high=35.0)
+    x, ring = frontend.sweep("bandwidth_dc", frontend.FINE, low=8.0, high=40.0, step=0.25)
     # ring output m crosses at x = m + 16 near mid-scale
-    crossings = {}
-    for m in OUTPUTS:
-        levels, _ = zero_crossings(x, ring[m])
+    crossings = []
+    for m, signal in enumerate(ring):
+        levels, _ = zero_crossings(x, signal)
         near = levels[np.abs(levels - (m + 16)) < 2] if len(levels) else levels
         if len(near) != 1:
             raise SystemExit(f"bandwidth: ring output {m} crosses {len(near)} times near x = {m + 16}")
-        crossings[m] = float(near[0])
-
-    # Every point finds its own operating point under KLU. Nodesets from a neighbouring point made Newton
-    # slower, not faster, once the trim DACs and the averaged core were in.
+        crossings.append(float(near[0]))
     stimulus = frontend.FRONT.replace("RINP inp_src inp 50", "VACP inp_src inp_ac DC 0 AC 0.5\nRINP inp_ac inp 50")
     stimulus = stimulus.replace("RINN inn_src inn 50", "VACN inn_src inn_ac DC 0 AC -0.5\nRINN inn_ac inn 50")
+    runs = []
+    for m, level in enumerate(crossings):
+        runs.append(f"alter VX dc = {level:.4f}\nac dec 40 1e8 4e10\nwrdata bandwidth_{m}.txt mag({RING[m]})")
+    body = stimulus + ".control\n" + "\n".join(runs) + "\n.endc\n"
+    deck.run("bandwidth", deck.assemble("quafold bandwidth: input pins to ring outputs", body))
     corners = []
-    for m, level in crossings.items():
-        body = stimulus + f".options klu\n.control\nalter VX dc = {level:.4f}\nac dec 40 1e8 4e10\nwrdata bandwidth_{m}.txt mag({RING[m]})\n.endc\n"
-        deck.run_until_solved(f"bandwidth_{m}", deck.assemble("quafold bandwidth: input pins to ring outputs", body))
+    for m in range(16):
         table = read_wrdata(folder / f"bandwidth_{m}.txt", 1)
         try:
             corners.append(corner_frequency(table[0], table[1]))
         except ValueError as error:
             raise SystemExit(f"bandwidth: ring output {m}: {error}") from None
-        print(f"ring_{m}_crossing_x = {level:.3f}")
         print(f"ring_{m}_f3db_ghz = {corners[-1] / 1e9:.3f}")
     lowest = min(corners) / 1e9
     # The row is judged on the drawn core's extracted netlist; the schematic's figure goes under its own name.

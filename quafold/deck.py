@@ -28,10 +28,8 @@ def top_level():
     return "\n".join(lines)
 
 
-def assemble(title, body, header=None):
-    """A deck of signoff's header (or another, such as the tester's typical one), its cells, the top
-    level and the body."""
-    header = header or environment_file("SIGNOFF_HEADER")
+def assemble(title, body):
+    header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
     return f"{title}\n.include {header}\n.include {netlist}\n{top_level()}\n{body}\n.end\n"
 
@@ -49,45 +47,6 @@ def run(name, text):
     if done.returncode != 0 or failure:
         raise SystemExit(f"{deck}: ngspice failed ({failure[0] if failure else 'exit %d' % done.returncode}); see {name}.log")
     return log
-
-
-# Shunts from every node to try on an operating point, likeliest first. Above about 70 C ngspice's first
-# Newton step leaves the npn13G2's inner collector node singular, and the converter then reaches its
-# operating point only with stronger shunts (33 nS, 0.1 uA at 3 V), which at -40 C lose it instead.
-SHUNTS_COLD = ("3e8", "1e8", "5e7")
-SHUNTS_HOT = ("3e7", "5e7", "1e8")
-
-
-def shunt_order(temperature=None):
-    temperature = os.environ.get("SIGNOFF_TEMP", "27") if temperature is None else temperature
-    try:
-        hot = float(temperature) > 50
-    except ValueError:
-        raise SystemExit(f"SIGNOFF_TEMP is '{temperature}', not a temperature") from None
-    return SHUNTS_HOT if hot else SHUNTS_COLD
-
-
-def run_until_solved(name, text, temperature=None):
-    """Run a deck with each shunt in turn until its operating point is found. The solution is the same,
-    only Newton's path to it differs; the log says which shunt served. The order follows the deck's
-    temperature, which is the corner's unless given."""
-    if "\n.end\n" not in text:
-        raise ValueError(f"{name}: the deck has no .end line")
-    if "\n.control\n" not in text:
-        raise ValueError(f"{name}: the deck has no .control block")
-    # ngspice's own last resort, a transient from zero, leaves the bias core unsettled in its default
-    # 10 us and costs minutes, so it is turned off
-    text = text.replace("\n.control\n", "\n.control\noptran 1 1 1 0 0 0\n", 1)
-    failures = []
-    for shunt in shunt_order(temperature):
-        try:
-            log = run(name, text.replace("\n.end\n", f"\n.options rshunt={shunt}\n.end\n"))
-        except SystemExit as failure:
-            failures.append(f"with rshunt = {shunt}: {failure}")
-            continue
-        print(f"{name}: solved with rshunt = {shunt}")
-        return log
-    raise SystemExit(f"{name}: no operating point " + "; ".join(failures))
 
 
 def drawn(cell):

@@ -7,9 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-from quafold.deck import top_level
-from quafold.frontend import OUTPUTS, TRIM_PINS
-from quafold.netlist import flatten
 from quafold.waves import read_wrdata, rising_crossings
 
 BITS = ["d0", "d1", "d2", "d3", "d4", "d5", "ovr", "unr"]
@@ -65,19 +62,6 @@ def effort(log):
     return float(seconds[-1]), int(steps[-1])
 
 
-def npn_count(folder):
-    """npn13G2 devices under the converter's analog top, from the cells that signoff wrote for the run."""
-    cells = folder / "cells.spice"
-    if not cells.is_file():
-        raise SystemExit(f"ramp_codes: {cells} is missing, so the npn13G2 count is unknown")
-    nets = ["vcc", "vddl", "0", "inp", "inn", "clkp", "clkn"] + OUTPUTS.split() + TRIM_PINS
-    try:
-        found = flatten(cells.read_text() + "\n" + top_level(), "quafold_analog", "xdut", nets)
-    except ValueError as error:
-        raise SystemExit(f"ramp_codes: {error}") from None
-    return sum(1 for _, model, _ in found if model == "npn13g2")
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
@@ -94,10 +78,6 @@ def main():
     seconds, steps = effort((folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else "")
     print("cpu_s = %.1f" % seconds)
     print("accepted_steps = %d" % steps)
-    devices = npn_count(folder)
-    # the ramp's budget is 18 million npn13G2-steps a corner
-    print("npn_devices = %d" % devices)
-    print("npn_steps_million = %.2f" % (devices * steps / 1e6))
     print("words = %d" % len(words))
     print("codes read: " + " ".join("x" if word is None else str(word) for word in words))
     print("missing_codes = %d" % missing)

@@ -76,7 +76,7 @@ dc VX {START} {STOP} {STEP}
 wrdata ring_points.txt {' '.join(saved)}
 .endc
 """
-    deck.run_until_solved("ring", deck.assemble("quafold ring: equations against the operating point", body))
+    deck.run("ring", deck.assemble("quafold ring: equations against the operating point", body))
     table = read_wrdata(folder / "ring_points.txt", len(saved))
     count = len(shapes)
     resistance = {shape: -1 / np.array(column) for shape, column in zip(shapes, table[1:1 + count])}

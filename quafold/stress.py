@@ -5,7 +5,7 @@ import re
 import sys
 
 from quafold import deck, netlist
-from quafold.frontend import LSB, OUTPUTS, TRIM_PINS, trim_sources
+from quafold.frontend import GATE, LSB, OUTPUTS, TOPS
 
 # the input starts at mid-scale, where the operating point converges at every corner, settles at x = -1,
 # crosses the range in 1 ns (about the slew of a full-scale sine at 490 MHz) and settles at x = 65;
@@ -15,6 +15,7 @@ SETTLED = {"low_clock_high": 3.45e-9, "low_clock_low": 3.95e-9, "high_clock_high
 STIMULUS = f"""
 .param cm={{vdd-0.4}}
 VCC vcc 0 {{vdd}}
+VDDL vddl 0 {{vddl}}
 VINP inp_src 0 PWL(0 {{cm}} 1n {{cm-33*{LSB / 2}}} 4n {{cm-33*{LSB / 2}}} 5n {{cm+33*{LSB / 2}}})
 VINN inn_src 0 PWL(0 {{cm}} 1n {{cm+33*{LSB / 2}}} 4n {{cm+33*{LSB / 2}}} 5n {{cm-33*{LSB / 2}}})
 RINP inp_src inp 50
@@ -23,8 +24,8 @@ VCLKP clkp_src 0 PULSE({{cm-0.2}} {{cm+0.2}} 0.485n 30p 30p 470p 1n)
 VCLKN clkn_src 0 PULSE({{cm+0.2}} {{cm-0.2}} 0.485n 30p 30p 470p 1n)
 RCLKP clkp_src clkp 50
 RCLKN clkn_src clkn 50
-{trim_sources()}XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS}
-+ {' '.join(TRIM_PINS)} quafold_analog
+XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS} quafold_analog
+.nodeset v(xdut.xfront.xring.tp0)={TOPS} v(xdut.xfront.xring.tn0)={TOPS} v(xdut.xfront.nb)={GATE}
 .options method=gear reltol=1e-4
 .tran 2p 8.2n 0 5p
 """
@@ -32,7 +33,7 @@ RCLKN clkn_src clkn 50
 
 def devices():
     text = deck.environment_file("SIGNOFF_NETLIST").read_text() + "\n" + deck.top_level()
-    nets = ["vcc", "vddl", "0", "inp", "inn", "clkp", "clkn"] + OUTPUTS.split() + TRIM_PINS
+    nets = ["vcc", "vddl", "0", "inp", "inn", "clkp", "clkn"] + OUTPUTS.split()
     return netlist.flatten(text, "quafold_analog", "xdut", nets)
 
 
@@ -48,7 +49,7 @@ def main():
     for n, node in enumerate(lv):
         lines += [f"meas tran lv{n}_{state} find v({node}) at={time}" for state, time in SETTLED.items()]
     lines.append(".endc")
-    log = deck.run_until_solved("stress", deck.assemble("quafold stress: peak VCE and lv terminal levels", STIMULUS + "\n".join(lines)))
+    log = deck.run("stress", deck.assemble("quafold stress: peak VCE and lv terminal levels", STIMULUS + "\n".join(lines)))
     values = {name: float(value) for name, value in re.findall(r"(?m)^(peak_vce\d+|low_vce\d+|lv\d+_\w+)\s*=\s*(\S+)", log)}
     expected = 2 * len(npn) + len(lv) * len(SETTLED)
     if len(values) != expected:

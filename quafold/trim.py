@@ -13,7 +13,7 @@ TRANSITIONS = 63
 FOLDERS = 4
 ZERO_CODE = 7  # the DAC gives (2c - 14) units with its fixed half step, so code 7 is zero
 TOP_CODE = 15
-SHIFT_PER_CODE_LSB = -0.054  # crossing shift per code at tt, in LSB, from the linearity bench on two dies
+SHIFT_PER_CODE_LSB = -0.068  # crossing shift per code at tt, in LSB, measured on the averaged core before it joins the converter
 
 
 @dataclass

@@ -1,16 +1,12 @@
 .subckt quafold VCC VDDL VSS INP INN CLKP CLKN RST_N D0 D1 D2 D3 D4 D5 OVR UNR DCLK
-+ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
-XANA VCC VDDL VSS INP INN CLKP CLKN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK
-+ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 quafold_analog
+XANA VCC VDDL VSS INP INN CLKP CLKN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK quafold_analog
 XENC C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK RST_N
 + D0 D1 D2 D3 D4 D5 OVR UNR VDDL VSS encoder_cosim
 .ends quafold
 
 * the converter up to the encoder's inputs
 .subckt quafold_analog VCC VDDL VSS INP INN CLKP CLKN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK
-+ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
-XFRONT VCC VDDL VSS INP INN CLKP CLKN CP0 CN0 CP1 CN1 CP2 CN2 CP3 CN3 CP4 CN4 CP5 CN5 CP6 CN6 CP7 CN7 CP8 CN8 CP9 CN9 CP10 CN10 CP11 CN11 CP12 CN12 CP13 CN13 CP14 CN14 CP15 CN15 CPZ CNZ CPK CNK CPOU CNOU DOUTP DOUTN 
-+ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 quafold_front
+XFRONT VCC VSS INP INN CLKP CLKN CP0 CN0 CP1 CN1 CP2 CN2 CP3 CN3 CP4 CN4 CP5 CN5 CP6 CN6 CP7 CN7 CP8 CN8 CP9 CN9 CP10 CN10 CP11 CN11 CP12 CN12 CP13 CN13 CP14 CN14 CP15 CN15 CPZ CNZ CPK CNK CPOU CNOU DOUTP DOUTN quafold_front
 
 * CML TO CMOS
 XL0 CP0 CN0 C0 VDDL VSS cml2cmos
@@ -38,10 +34,8 @@ XLD DOUTN DOUTP DCLK VDDL VSS cml2cmos
 .ends quafold_analog
 
 * the converter up to the comparators' current outputs
-.subckt quafold_front VCC VDDL VSS INP INN CLKP CLKN CP0 CN0 CP1 CN1 CP2 CN2 CP3 CN3 CP4 CN4 CP5 CN5 CP6 CN6 CP7 CN7 CP8 CN8 CP9 CN9 CP10 CN10 CP11 CN11 CP12 CN12 CP13 CN13 CP14 CN14 CP15 CN15 CPZ CNZ CPK CNK CPOU CNOU DOUTP DOUTN
-+ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
-XRING VCC VDDL VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB 
-+ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 quafold_ring
+.subckt quafold_front VCC VSS INP INN CLKP CLKN CP0 CN0 CP1 CN1 CP2 CN2 CP3 CN3 CP4 CN4 CP5 CN5 CP6 CN6 CP7 CN7 CP8 CN8 CP9 CN9 CP10 CN10 CP11 CN11 CP12 CN12 CP13 CN13 CP14 CN14 CP15 CN15 CPZ CNZ CPK CNK CPOU CNOU DOUTP DOUTN
+XRING VCC VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB quafold_ring
 
 * CLOCK
 XCLK CLKP CLKN CKP0 CKP1 CKP2 CKP3 CKP4 CKP5 CKP6 CKP7 CKP8 CKP9 CKP10 CKP11 CKP12 CKP13 CKP14 CKP15 CKP16 CKP17 CKP18
@@ -68,56 +62,34 @@ XC15 M15 M31 CKP15 CKN15 CP15 CN15 VCC VSS NB comparator
 XCZ ZP ZN CKP16 CKN16 CPZ CNZ VCC VSS NB comparator
 XCK KP KN CKP17 CKN17 CPK CNK VCC VSS NB comparator
 XCOU OUN OUP CKP18 CKN18 CPOU CNOU VCC VSS NB comparator
-
-* OPERATING POINT
-* Every slave latch holds while the clock is static; a nodeset picks one state for each, so the DC
-* solution needs no gmin stepping. The other side of each latch finds its level from the first.
-.nodeset v(xc0.sp)={vdd} v(xc1.sp)={vdd} v(xc2.sp)={vdd} v(xc3.sp)={vdd} v(xc4.sp)={vdd} v(xc5.sp)={vdd} v(xc6.sp)={vdd} v(xc7.sp)={vdd} v(xc8.sp)={vdd} v(xc9.sp)={vdd} v(xc10.sp)={vdd} v(xc11.sp)={vdd} v(xc12.sp)={vdd} v(xc13.sp)={vdd} v(xc14.sp)={vdd} v(xc15.sp)={vdd} v(xcz.sp)={vdd} v(xck.sp)={vdd} v(xcou.sp)={vdd}
 .ends quafold_front
 
 * input buffers, strings, folders and ring: the converter up to the comparators' inputs
-.subckt quafold_ring VCC VDDL VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB
-+ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
+.subckt quafold_ring VCC VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB
 
 * BIAS
-XBIAS VCC VSS NB NPTAT NS bias
-
-* OPERATING POINT
-* the string tops and the sinks' gate follow the corner's Vbe, which moves with VCC across the corners
-.nodeset v(tp0)={vdd-1.25-0.23*(3.3-vdd)} v(tn0)={vdd-1.25-0.23*(3.3-vdd)} v(nb)={1.44-0.117*vdd}
+XBIAS VCC VSS NB bias
 
 * INPUT BUFFERS AND REFERENCE STRINGS
 XBUFP INP TP0 VCC VSS NB input_buffer
 XBUFN INN TN0 VCC VSS NB input_buffer
-XSTRP TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 VSS NS ref_string
-XSTRN TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 VSS NS ref_string
+XSTRP TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 VSS NB ref_string
+XSTRN TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 VSS NB ref_string
 
 * FINE FOLDERS AND RING
-XCORE TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18
-+ TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18
+XCORE TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16
++ TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16
 + M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31
-+ TPRE0 TPRE1 TPRE2 TPRE3 TPRE4 TPRE5 TPRE6 TPRE7 TPRE8 TPRE9 TPRE10 TPRE11 TPRE12 TPRE13 TPRE14 TPRE15 TPRE16 TPRE17 TPRE18 TPREX
-+ TFOLD0 TFOLD1 TFOLD2 TFOLD3 TFOLD4 TFOLD5 TFOLD6 TFOLD7 TFOLD8 TFOLD9 TFOLD10 TFOLD11 TFOLD12 TFOLD13 TFOLD14 TFOLD15 TFOLD16 TFOLD17 TFOLD18 TFOLDX
-+ VCC VSS fold_core
-XTAILS TPRE0 TPRE1 TPRE2 TPRE3 TPRE4 TPRE5 TPRE6 TPRE7 TPRE8 TPRE9 TPRE10 TPRE11 TPRE12 TPRE13 TPRE14 TPRE15 TPRE16 TPRE17 TPRE18 TPREX
-+ TFOLD0 TFOLD1 TFOLD2 TFOLD3 TFOLD4 TFOLD5 TFOLD6 TFOLD7 TFOLD8 TFOLD9 TFOLD10 TFOLD11 TFOLD12 TFOLD13 TFOLD14 TFOLD15 TFOLD16 TFOLD17 TFOLD18 TFOLDX
-+ VSS NB fold_tails
-
-* FOLDER OFFSET TRIM
-* code 7 is zero; a higher code lowers the folder's first output against its second
-XTRIM0 TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 M0 M16 VCC VDDL VSS NPTAT trim_dac
-XTRIM1 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 M4 M20 VCC VDDL VSS NPTAT trim_dac
-XTRIM2 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 M8 M24 VCC VDDL VSS NPTAT trim_dac
-XTRIM3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 M12 M28 VCC VDDL VSS NPTAT trim_dac
++ VCC VSS NB fold_core
 
 * COARSE FOLDERS
 * Z crosses at x = 32; its second stage is held off by the string's own drop
 * dummies and held stages sit near the string tops, which keeps their off devices under 1.5 V of VCE
-XZ TP9 TN9 TP9 TP1 TP1 TP9 ZP ZN VCC VSS NB coarse_folder
+XZ TP8 TN8 TP8 TP0 TP0 TP8 ZP ZN VCC VSS NB coarse_folder
 * K is high between x = 24 and 40
-XK TP7 TN11 TP11 TN7 TN1 TN9 KP KN VCC VSS NB coarse_folder
+XK TP6 TN10 TP10 TN6 TN0 TN8 KP KN VCC VSS NB coarse_folder
 * OU is high below x = 4 and above x = 60, so its comparator takes the outputs crossed
-XOU TP2 TN16 TP16 TN2 TP2 TP10 OUP OUN VCC VSS NB coarse_folder
+XOU TP1 TN15 TP15 TN1 TP1 TP9 OUP OUN VCC VSS NB coarse_folder
 .ends quafold_ring
 
 * BLOCKS
@@ -125,8 +97,6 @@ XOU TP2 TN16 TP16 TN2 TP2 TP10 OUP OUN VCC VSS NB coarse_folder
 .include input_buffer.sp
 .include ref_string.sp
 .include fold_core.sp
-.include fold_tails.sp
-.include trim_dac.sp
 .include coarse_folder.sp
 .include clock_buffer.sp
 .include comparator.sp

@@ -1,12 +1,8 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from quafold.ramp_codes import count_errors, gray_to_binary, npn_count, sample_words
+from quafold.ramp_codes import count_errors, gray_to_binary, sample_words
 from quafold.waves import read_wrdata, rising_crossings, zero_crossings
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_gray_to_binary_known_values():
@@ -83,18 +79,3 @@ def test_effort_read_from_rusage_lines():
     assert effort(log) == (99.2, 2770)
     with pytest.raises(SystemExit):
         effort("no rusage here")
-
-
-def test_npn_count_of_the_schematic(tmp_path):
-    # the schematic holds 234 npn13G2 in fold_core and 366 elsewhere
-    cells = [path for path in sorted((ROOT / "spice").glob("*.sp")) if path.name != "quafold.sp"]
-    (tmp_path / "cells.spice").write_text("\n".join(path.read_text() for path in cells))
-    assert npn_count(tmp_path) == 600
-
-
-def test_npn_count_needs_the_cells(tmp_path):
-    with pytest.raises(SystemExit, match="cells.spice is missing"):
-        npn_count(tmp_path)
-    (tmp_path / "cells.spice").write_text(".subckt bias VCC VSS NB NPTAT NS\n.ends bias\n")
-    with pytest.raises(SystemExit, match="not defined"):
-        npn_count(tmp_path)

@@ -31,8 +31,8 @@ def test_committed_cases_match_their_generator():
 
 # KNOWN OFFSETS
 @pytest.mark.parametrize("name, offsets, expected", [
-    ("trim_known.txt", generator.KNOWN, [11, 5, 8, 2]),
-    ("trim_mirror.txt", tuple(-offset for offset in generator.KNOWN), [3, 9, 6, 12]),
+    ("trim_known.txt", generator.KNOWN, [10, 5, 8, 3]),
+    ("trim_mirror.txt", tuple(-offset for offset in generator.KNOWN), [4, 9, 6, 11]),
 ])
 def test_known_offsets_are_recovered(name, offsets, expected):
     fit = trim.solve(trim.read_levels(CASES / name))
@@ -48,7 +48,7 @@ def test_gain_error_leaves_the_codes():
     assert fit.gain == pytest.approx(1.03, abs=1e-4)
     assert fit.common == pytest.approx(0.4, abs=TOLERANCE_LSB)
     assert fit.offsets == pytest.approx(generator.KNOWN, abs=TOLERANCE_LSB)
-    assert trim.codes(fit) == [11, 5, 8, 2]
+    assert trim.codes(fit) == [10, 5, 8, 3]
 
 
 def test_each_folder_moves_only_its_own_code():
@@ -58,7 +58,7 @@ def test_each_folder_moves_only_its_own_code():
         fit = trim.solve(generator.levels(offsets))
         assert fit.offsets == pytest.approx(offsets, abs=TOLERANCE_LSB)
         expected = [7] * 4
-        expected[k] = 11
+        expected[k] = 10
         assert trim.codes(fit) == expected
 
 
@@ -91,8 +91,8 @@ def test_offset_beyond_range_is_clipped_and_warned():
     warnings = []
     assert trim.codes(fit, warn=warnings.append) == [8, 0, 15, 7]
     assert warnings == [
-        "trim: warning: F1 offset -0.800 LSB is beyond the trim's range of -0.378 to +0.432 LSB, so its code is clipped to 0",
-        "trim: warning: F2 offset +0.800 LSB is beyond the trim's range of -0.378 to +0.432 LSB, so its code is clipped to 15",
+        "trim: warning: F1 offset -0.800 LSB is beyond the trim's range of -0.476 to +0.544 LSB, so its code is clipped to 0",
+        "trim: warning: F2 offset +0.800 LSB is beyond the trim's range of -0.476 to +0.544 LSB, so its code is clipped to 15",
     ]
 
 

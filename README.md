@@ -3,20 +3,15 @@
 Quafold is a 6-bit, 1 GS/s folding and interpolating ADC hard macro for IHP SG13G2, the digitizer in the
 receive path of an optical-link chip. It converts a 1.0 Vpp differential input with four cascaded-pair
 folders (folding factor 4), a resistor interpolation ring that makes sixteen phases from four, nineteen
-master-slave CML comparators and a pipelined Gray-code encoder. Production trim of the four folder offsets,
-four bits each on PTAT current DACs at the folder loads, holds static linearity to half an LSB.
+master-slave CML comparators and a pipelined Gray-code encoder. Production trim of the four folder offsets
+is to hold static linearity to half an LSB; its solver is built, its DACs not yet.
 
 ```
-INP,INN -> input followers -> differential rppd strings -> 19 taps -+-> fine folders F0..F3 -> ring -> 16 comparators -+
+INP,INN -> input followers -> differential rppd strings -> 17 taps -+-> fine folders F0..F3 -> ring -> 16 comparators -+
                                                                      +-> coarse folders Z, K, OU --------> 3 comparators ---+
 CLKP,CLKN -> clock receiver and CML tree -> master-slave latches -> hv PMOS outputs -> CML-to-CMOS (VDDL) --------------+-> encoder -> D[5:0], OVR, UNR, DCLK
-bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block; string sinks (NS); PTAT trim unit (NPTAT)
-TRIM0..TRIM3[3:0] -> trim DACs -> F0..F3 loads
+bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block
 ```
-
-The fine folders are an averaged array of 19 stages from x = -4 to 68, four preamp units and two folding
-units a side, with averaging resistors between adjacent preamps. The core `fold_core` is drawn by
-`layout/fold_core.py` and every bench of the converter simulates its extraction.
 
 ## Results
 
@@ -59,7 +54,8 @@ steps). A slower machine has taken 34.
 | D[5:0] | out | VDDL CMOS | Gray code, five DCLK cycles after the sample |
 | OVR, UNR | out | VDDL CMOS | over and under range; D holds 63 or 0 |
 | DCLK | out | VDDL CMOS | data clock, the inverted sample clock through a replica of the data path |
-| TRIM0..TRIM3[3:0] | in | VDDL CMOS | folder trim codes, least significant bit first; code 7 trims nothing |
+
+The trim pins TRIM0..TRIM3[3:0] come with the trim.
 
 ## Use
 
@@ -72,9 +68,8 @@ export PATH=$PWD/.venv/bin:$PATH
 
 `make ramp` runs the whole macro at typical, transistors and encoder together, converting a 128-sample
 ramp through 50 ohm at 1 GS/s (`CORNER=slow_cold` picks another corner). `make test` runs the Python tests,
-then `signoff run` on every configuration in `signoff/`. `make ft` rebuilds the npn13G2 tables in `doc/ft/`.
-`make layout` draws the core into `build/layout/`. `make trim LEVELS=file` reads the 63 transition levels
-that a tester takes at typical and 27 C and writes the four folder trim codes.
+then `signoff run` on every configuration in `signoff/`. `make ft` rebuilds the npn13G2 tables in `doc/ft/`. `make trim LEVELS=file` reads the 63
+transition levels that a tester takes at typical and 27 C and writes the four folder trim codes.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, beside ngspice 45 (with
 d_cosim), Icarus Verilog and Python 3.11. Only a run whose last line is SIGNOFF PASS is signed off. Items not
@@ -86,7 +81,6 @@ SIGNOFF OPEN.
 | Path | Holds |
 |---|---|
 | `spice/` | one block a file, and the top `quafold.sp` |
-| `layout/` | the drawn core's gdstk script and its plot |
 | `rtl/` | the encoder |
 | `benches/` | ngspice decks, the encoder's Icarus bench and its d_cosim hook |
 | `quafold/` | Python: device tables, measurements of the command benches |

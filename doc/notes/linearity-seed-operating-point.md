@@ -8,5 +8,5 @@ Cause: not found yet. Without mismatch the same deck converges at every corner, 
 converges at every corner in its own benches, so the start state of the bias core under a mismatch draw
 is the suspect. A nodeset on the bandgap node made matters worse at tt.
 
-Status: the start-up bench over 20 seeds at slow_cold settled every seed, so the core has no second state
-there, and the note on the bias core under Newton gives the partial fix of the DC decks' options.
+Status: open. Until it is mended these runs are printed as misses of the stretch rows, and the bench needs
+them all before the trimmed rows can be judged.

@@ -7,6 +7,6 @@ but takes part of the neighbours' difference. Inside the range that part cancels
 fold symmetrically about each crossing. Near the ends F1, F2 and F3 have no pair beyond x = 0 and 64, so the
 neighbours saturate instead of folding, and the crossings of M1 and M15 move by about half an LSB.
 
-Fix: F1 and F3 now fold once more beyond the ends, at x = 68 and -4, from one more tap at each end of
-both strings, so every folder folds symmetrically about the end crossings. The averaging network then
-brought an end effect of its own, which the note on the averaging end stages covers.
+Status: open. Raising the ring segments from 100 to 200 ohm halved it. The remedies are folding stages
+beyond both ends (taps past the string's ends) or a lower folder output impedance. This is part of the
+untrimmed DNL that the linearity rows still carry.
