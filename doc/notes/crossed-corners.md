@@ -24,10 +24,10 @@ run, as the last section describes.
 A and B were run by `signoff sim` at the fast_hot and slow_cold corners with `--at vdd=...` and
 `--at vddl=...`, and their passives and HBT are those corners' own. The loop, start-up and trim DAC decks
 never use `{vddl}` and signoff refuses the option for them. The trim DAC bench sets VDDL to 1.08 V and
-1.32 V by itself. The P crossings were run by hand in ngspice from the tt run's deck (run.sp, or header.spice
+1.32 V by itself. The P crossings were run in ngspice outside signoff from the tt run's deck (run.sp, or header.spice
 for the two command benches) with only the .lib sections changed, the diode section following the MOS.
 The command benches ran from an archive of cb2b198, since the shared checkout changed during the work.
-Run by hand with the tt sections, the loop, trim DAC and folder decks gave exactly signoff's tt figures
+Run the same way with the tt sections, the loop, trim DAC and folder decks gave exactly signoff's tt figures
 (loop-tt-check, trim_dac-tt-check, folders-tt-check).
 
 Every run has its own folder under `build/crossed`, named bench-suffix (core-ss-rwcs, for example).
@@ -128,7 +128,7 @@ temperatures or supplies, and sf and fs MOS were not tried.
 ## After the string reference
 
 On 362d4dc, whose bias block gives the strings a current from rppd units of the segments' own length, the
-folder sweep was run again by hand at P1 and P2 from a tt run's deck with only the rppd and MIM sections
+folder sweep was run again outside signoff at P1 and P2 from a tt run's deck with only the rppd and MIM sections
 changed (build/me/p1). Both gave no sign errors, 0.72 % of asymmetry and no flag errors, against 4 sign
 errors at P1 before. P3 and P5 were not run again.
 
@@ -136,7 +136,7 @@ What came of the other misses:
 
 - At P4 the comparator's cross capacitors were tried as dummy npn13G2 collector-base junctions (emitter on
   base) in place of MIM, so that they follow the HBT corner. On the timing deck of that crossing (be78806's
-  blocks, run by hand in build/me/p4) the held-over decision was gone, with 494.9 ps of setup and 440.1 ps of
+  blocks, run outside signoff in build/me/p4) the held-over decision was gone, with 494.9 ps of setup and 440.1 ps of
   hold. The same deck gave 491.1 and 459.4 ps at tt and 488.5 and 452.0 ps with ss devices and wcs passives,
   against 492.6, 459.1, 491.7 and 451.6 ps with MIM. But the comparator and timing benches then found no
   operating point at slow_cold, with or without the dummies' self-heating, so the MIM capacitors stay and the
