@@ -32,8 +32,9 @@ about 140 fF to 45 to 50 fF of wiring. KLayout's DRC, signoff's LVS and the plan
 
 ## Why it was held back
 
-- ngspice finds no operating point for many decks of the converter. In that run the stress bench found none
-  at any corner, tt included, the ring bench ran past its 20 minutes at slow_cold, the bandwidth bench lost
+- ngspice finds no operating point for many decks of the converter. In that run the stress bench gave no figure
+  at any corner (no operating point at tt and slow_hot, past its time limit at slow_cold and fast_hot), the
+  ring bench ran past its 20 minutes at slow_cold, the bandwidth bench lost
   one point at slow_cold, and 22 of the 80 linearity runs gave no figure.
 - At 105 C the cause is known. The first Newton step of the kit's npn13G2 is singular above about 70 C, and whether gmin stepping recovers depends on the die and the
   netlist (note on the front end's operating point at 105 C). Retrying with three shunt values got the
