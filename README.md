@@ -15,10 +15,11 @@ bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block
 
 ## Results
 
-Figures from the whole `signoff run` of commit de9148b by `.ci/run` in a clean clone with an empty HOME on
-2026-12-20, which took 17.5 minutes and 118 CPU-minutes on 8 cores. Every block is on its schematic with
-estimated wire loads. Untrimmed linearity is taken at the comparators' inputs, 20 mismatch seeds a corner;
-some seeds' operating points failed and are counted apart.
+Figures from the whole `signoff run` of commit e308ebd by `.ci/run` in a clean clone with an empty HOME on
+2026-12-20, which took 40.4 minutes and 279 CPU-minutes on 8 cores, over the budget of 200 CPU-minutes. The
+same code took 17.5 minutes and 118 CPU-minutes in the run of de9148b on an earlier machine. Every block is
+on its schematic with estimated wire loads. Untrimmed linearity is taken at the comparators' inputs, 20
+mismatch seeds a corner; some seeds' operating points failed and are counted apart.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -28,18 +29,19 @@ some seeds' operating points failed and are counted apart.
 | npn13G2 VCE, converting | at most 1.5 V | 1.47 V | fast_hot |
 | npn13G2 VCE, model card | at most 1.6 V | 1.72 V, open | slow_cold |
 | sg13_lv terminals | at most 1.32 V | 1.32 V | fast_hot |
-| ring equations against the operating point | at most 0.5 mV | 0.000013 mV | all four corners |
+| ring equations against the operating point | at most 0.5 mV | 0.000012 mV | all four corners |
 | bias start-up, 1 us and 1 ms ramps | at most 10 us | settled before the ramp ends | all four corners |
 | bias loop phase margin | at least 45 deg | 94.8 deg | slow_cold |
 | encoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
 | DCLK setup, hold | at least 100 ps | 492 ps, 439 ps | slow_cold, fast_hot |
+| folder symmetry | at most 5 % | 6.76 %, open | slow_hot |
 | bandwidth, schematic core | at least 2 GHz (judged extracted) | 1.84 to 2.59 GHz | slow_cold to fast_hot |
 | DNL before trim | (stretch) | 0.17 to 0.84 LSB | 74 of 80 seeds |
 | INL before trim, best fit | (stretch) | 0.43 to 2.61 LSB | 74 of 80 seeds |
 | trimmed DNL and INL, ENOB, model agreement, flow slack | see the specification | not built | `signoff/pending` |
 
-In that run the ramp took 13 to 15 CPU minutes a corner (KLU, 5 ps step limit, 38,000 to 41,000 accepted
-steps). A slower machine has taken 34.
+In that run the ramp took 28.5 to 33 minutes a corner (KLU, 5 ps step limit, 38,379 to 41,204 accepted
+steps), against 13 to 15 in the run of de9148b.
 
 ## Pins
 

@@ -23,9 +23,9 @@ machine's load stayed near 8 throughout):
 | INL after trim, extracted core | at most 0.5 LSB | 0.133 to 0.479 LSB over the same runs |
 | DNL and INL before trim | (stretch) | 0.077 to 0.204 and 0.182 to 0.448 LSB |
 | folder signs, symmetry | 0, at most 5 % | 0 and at most 1.33 % at every corner, with the strings' current from rppd units of the segments' length |
-| core bandwidth, extracted | at least 2.0 GHz | 1.91 GHz at slow_hot, 2.31 at tt, 2.66 at fast_hot |
-| bandwidth, input to ring, extracted | at least 2.0 GHz | 1.57 GHz at tt, 1.33 GHz at slow_hot |
-| comparator offset, 19 comparators of one die | (stretch) | 4.3 mV sigma at tt, 3.7 to 6.0 mV at slow_hot, 0.135 LSB at the ring's slope |
+| core bandwidth, extracted | at least 2.0 GHz | 1.91 GHz at slow_hot, 2.04 at slow_cold, 2.31 at tt, 2.66 at fast_hot |
+| bandwidth, input to ring, extracted | at least 2.0 GHz | 1.57 GHz at tt, 1.33 at slow_hot, 1.79 at fast_hot, none at slow_cold |
+| comparator offset, 19 comparators of one die | (stretch) | 2.9 to 6.0 mV sigma over two dies at tt and two at slow_hot, about 0.13 LSB at the ring's slope |
 
 The core was redrawn in two rows about a channel (373 x 214 um), which brought the folder outputs from
 about 140 fF to 45 to 50 fF of wiring. KLayout's DRC, signoff's LVS and the planted layout fault all passed.

@@ -2,7 +2,8 @@
 
 The specification's bandwidth row needs 2.0 GHz from the input pins to the ring outputs, and the core's share
 of it (core_bandwidth) 2.0 GHz from the string taps, both on the extracted core at every corner. Neither is
-met yet.
+met yet. Both attempts are on the held-back averaged core (note on the averaged core held back from
+the converter).
 
 Attempts on the drawn core, each from `signoff sim` of the core bench (16 ring outputs) unless named:
 

@@ -35,5 +35,5 @@ Even the all-zero state cannot be solved at 105 C: a transient from zero with th
 mismatch die at fast_hot no shunt from 10 to 100 Mohm found the point, with or without the strings' own
 reference branch in the bias block.
 
-Status: open. Whether a deck finds its point at 105 C depends on the die and the netlist, and the runs that
+Status: open, and the shunt retries are in the held-back averaged core only. Whether a deck finds its point at 105 C depends on the die and the netlist, and the runs that
 do not are listed as open items.

@@ -26,4 +26,4 @@ Fix for the second: the ramp became a command bench (quafold/ramp.py) that runs 
 the operating point is not found, runs it again with other shunts from every node, as every other bench of
 the converter does.
 
-Status: worked round.
+Status: worked round in the held-back averaged core only. It describes the held-back averaged core (note on the averaged core held back from the converter), not the converter as it stands.

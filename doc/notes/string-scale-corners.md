@@ -15,4 +15,4 @@ current (NS) in place of NB. The segment drop now stays within 0.6 % over the fo
 before, from an operating point of the bias block with one sink unit and one segment at each corner. The
 folder sweep at slow_hot then put every threshold in its place (no sign errors, symmetry 1.37 %).
 
-Status: closed.
+Status: closed in the held-back averaged core only. It describes the held-back averaged core (note on the averaged core held back from the converter), not the converter as it stands.
