@@ -15,7 +15,8 @@ xbias vcc 0 nb bias
 
 * From an all-zero start the HBTs' self-heating nodes stall Newton, and the bias core is hard
 * to find when cold, so NB gets the converter's nodeset.
-.nodeset v(nb)={1.44-0.117*vdd}
+.include operating_point.inc
+.nodeset v(nb)={sink_gate}
 
 * CLOCK
 * 1 GHz, common mode VCC - 0.4 V, 0.2 V a side, 30 ps edges, 50 ohm per side
@@ -83,6 +84,8 @@ xc18 qp qn ckp18 ckn18 op18 on18 vcc 0 nb comparator
 xl18 op18 on18 o18 vddl 0 cml2cmos
 
 .control
+* one thread a run; ngspice would start two
+set num_threads=1
 save v(ckp0) v(ckn0) v(out) v(vcc) v(vddl) v(xc0.ps) v(outp0) v(outn0)
 + v(xc0.mp) v(xc0.mn) v(xc0.eml) v(xc0.etr) v(xc0.sp) v(xc0.sn) v(xc0.esl) v(xc0.est)
 + v(ckp1) v(ckn1) v(ckp2) v(ckn2) v(ckp3) v(ckn3) v(ckp4) v(ckn4) v(ckp5) v(ckn5) v(ckp6) v(ckn6) v(ckp7) v(ckn7) v(ckp8) v(ckn8) v(ckp9) v(ckn9) v(ckp10) v(ckn10) v(ckp11) v(ckn11) v(ckp12) v(ckn12) v(ckp13) v(ckn13) v(ckp14) v(ckn14) v(ckp15) v(ckn15) v(ckp16) v(ckn16) v(ckp17) v(ckn17) v(ckp18) v(ckn18)

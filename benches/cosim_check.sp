@@ -50,6 +50,8 @@ Bgray gray 0 V = (v(d0) > vddl/2) + 2*(v(d1) > vddl/2) + 4*(v(d2) > vddl/2)
 Bflags flags 0 V = (v(ovr) > vddl/2) + 2*(v(unr) > vddl/2)
 
 .control
+* one thread a run; ngspice would start two
+set num_threads=1
 tran 5p 24n
 meas tran gray_s0 find v(gray) at=6.5n
 meas tran gray_s1 find v(gray) at=10.5n

@@ -22,6 +22,8 @@ xrcopy rc 0 0 rppd w=1u l=4u
 ircopy 0 rc 10u
 
 .control
+* one thread a run; ngspice would start two
+set num_threads=1
 op
 let rcopy = v(rc) / 10u
 set rg = "$&rcopy"

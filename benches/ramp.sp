@@ -43,16 +43,20 @@ CDOVR ovr 0 10f
 CDUNR unr 0 10f
 CDCLK dclk 0 10f
 
-* the string tops and the sinks' gate follow the corner's Vbe, which moves with VCC across the corners
-.nodeset v(xdut.xana.xfront.xring.tp0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.xana.xfront.xring.tn0)={vdd-1.25-0.23*(3.3-vdd)} v(xdut.xana.xfront.nb)={1.44-0.117*vdd}
-* KLU needs the shunts to get through the operating point at every corner; it cut the step time by a third
-.options method=gear reltol=1e-4 klu rshunt=3e8
-.tran 2p 142n 0 5p
+.include operating_point.inc
+.nodeset v(xdut.xana.xfront.xring.tp0)={string_top} v(xdut.xana.xfront.xring.tn0)={string_top} v(xdut.xana.xfront.nb)={sink_gate}
+* KLU needs the shunts to get through the operating point at every corner; it cut the step time by a third.
+* The trapezoidal rule at 10 ps and reltol 1e-3 takes under half the steps of Gear at 5 ps and 1e-4. Gear at
+* 10 ps lost its step 60 ps into the run at fast_hot.
+.options method=trap reltol=1e-3 klu rshunt=3e8
+.tran 2p 142n 0 10p
 
 .meas tran ivcc avg i(VCC) from=6n to=134n
 .meas tran analog_power_mw param='-ivcc*vdd*1000'
 
 .control
+* one thread a run; ngspice would start two
+set num_threads=1
 save i(vcc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)
 run
 wrdata ramp_out.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)

@@ -25,6 +25,8 @@ vsenses ds 0 1.0
 * sinks drawing current, xsense is the unit sink whose current is measured at VDS = 1.0 V.
 
 .control
+* one thread a run; ngspice would start two
+set num_threads=1
 save v(nbf) v(xbiasf.vbg) i(vsensef) v(nbs) v(xbiass.vbg) i(vsenses) v(vccf) v(vccs)
 tran 10n 1.05m 0 20n
 

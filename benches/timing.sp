@@ -20,7 +20,8 @@ xbias vcc 0 nb bias
 
 * From an all-zero start the HBTs' self-heating nodes stall Newton, and the bias core is hard
 * to find when cold, so NB gets the converter's nodeset.
-.nodeset v(nb)={1.44-0.117*vdd}
+.include operating_point.inc
+.nodeset v(nb)={sink_gate}
 
 * CLOCK
 * 1 GHz, common mode VCC - 0.4 V, 0.2 V a side, 30 ps edges, 50 ohm per side
@@ -86,6 +87,8 @@ xc18 qp qn ckp18 ckn18 op18 on18 vcc 0 nb comparator
 xl18 op18 on18 o18 vddl 0 cml2cmos
 
 .control
+* one thread a run; ngspice would start two
+set num_threads=1
 save v(ckp0) v(ckn0) v(data) v(dclk) v(vddl)
 tran 1p 7.6n
 

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice before any circuit existed, each time by reading and hand calculation only.
-The table keeps each finding that held, the fix now in the design, and the test or run that covers it.
-Rows whose covering part is not built yet say so, and stand in ``signoff/pending``.
+It was reviewed a third time once the first converter had run through CI, from its netlists and linearity
+runs and from a reading of the revised plan. The tables keep each finding that held, the fix now in the
+design, and the test or run that covers it. Rows whose covering part is not built yet say so, and stand in
+``signoff/pending``.
 
 First review
 ------------
@@ -103,3 +105,91 @@ Second review
      - major
      - The benches print the judged figures only from the drawn core's extracted netlist.
      - rows ``bandwidth``, ``dnl`` and ``inl`` pending until the core is drawn
+
+Review of the first converter
+-----------------------------
+
+The S rows come from the first converter's netlists and from the linearity bench's 20 seeds a corner,
+fitted with a common offset, a gain and the four folder offsets, which is the most a perfect trim removes.
+The T rows come from the review of the revised plan. The averaged core, the trim DACs and the strings' own
+reference that answer most of them were built and then held back from the converter, because ngspice found
+no operating point for many of its decks at 105 C and the run overran its CPU budget. That work is in the
+history, and the rows below say what the converter as it stands has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With one npn13G2 a side, every pair has 3.7 mV of offset sigma, so after a perfect folder trim 19
+       seeds at tt keep 0.20 LSB sigma per transition and best-fit INL of up to 0.84 LSB.
+     - critical
+     - Open. Unit instances and offset averaging between adjacent preamps are in the held-back core.
+     - ``linearity`` bench, 20 seeds at every corner: rows ``dnl_untrimmed`` and ``inl_untrimmed``; rows
+       ``dnl`` and ``inl`` pending
+   * - S2
+     - A trim solved at tt and held as a V/R current leaves INL of up to 1.42 LSB at slow_hot, because the
+       folder offsets and the ring's slope both move with temperature.
+     - major
+     - Open. A PTAT trim current from the bandgap core is in the held-back ``trim_dac``.
+     - rows ``dnl`` and ``inl`` pending, part ``trim`` pending
+   * - S3
+     - Transitions 1 and 63 sit 0.34 LSB inside their places on every seed, because F1 to F3 have no fold
+       beyond the ends.
+     - major
+     - Open. The nineteen-stage array from x = -4 to 68 is in the held-back core.
+     - ``linearity`` bench, rows ``dnl_untrimmed`` and ``inl_untrimmed``; ``folders`` bench
+   * - S4
+     - 6 of 80 linearity runs stopped at their first point in the bias core, so the bench could not judge
+       20 seeds.
+     - major
+     - Every command bench now runs its deck under KLU and, where an operating point fails, once more
+       under sparse LU. Whether the bias core has a second state under mismatch is open.
+     - ``linearity`` bench, 20 seeds at every corner
+   * - S5
+     - The comparator and timing benches fed NB from an ideal 1.2 V source and a current-controlled source.
+     - minor
+     - Both benches instantiate ``bias``, with the converter's nodeset on NB.
+     - ``comparator`` bench: row ``comparator_resolve``; ``timing`` bench: rows ``dclk_setup`` and
+       ``dclk_hold``
+   * - S6
+     - The schematic core reaches only 1.84 GHz at slow_cold before any wiring.
+     - major
+     - Open.
+     - ``bandwidth`` bench, printing ``f3db_schematic_ghz``; row ``bandwidth`` pending
+   * - T1
+     - Four trim bits over a range of 8 sigma leave 1.2 mV of rounding, and a steered DAC with no zero code
+       leaves a perfect folder one unit off.
+     - critical
+     - The solver (``quafold/trim.py``) fits a common offset and gain with the four folder offsets and
+       rounds to codes with code 7 as the zero. The DAC with its fixed half step is held back.
+     - ``tests/test_trim.py``, known and random offsets, printing the residual; part ``trim`` pending
+   * - T2
+     - With the switch gates on VDDL = 1.08 V at -40 C, the trim cells keep about 0.27 V and give 12 % less
+       current than at tt, and VDDL moves the trim.
+     - major
+     - Open. Switch gates on a rail of about 2 V through hv level shifters are in the held-back ``trim_dac``.
+     - part ``trim`` pending
+   * - T3
+     - Taps one segment lower add 31 mV to every preamp's VCE, where slow_cold already reaches 1.72 V
+       against the model card's 1.6 V.
+     - major
+     - Open. The strings are not extended in the converter as it stands.
+     - ``stress`` bench: rows ``npn_vce_anywhere`` (pending), ``npn_vce_low`` and ``npn_vce``
+   * - T4
+     - Two more segments lower the string's pole from 4.9 to 3.9 GHz and the trim adds load at the folder
+       outputs, while only 61.5 mW remains under the power row.
+     - critical
+     - Open, as in S6.
+     - ``bandwidth`` bench; ``ramp`` bench: row ``analog_power``
+   * - T5
+     - 702 npn13G2 at the revised plan's counts would take about 33 minutes a corner in the ramp.
+     - major
+     - The ramp runs under the trapezoidal rule at 10 ps and reltol 1e-3, and prints its CPU time, steps,
+       npn13G2 count and npn13G2-steps at every corner.
+     - ``ramp`` bench: ``cpu_s``, ``accepted_steps``, ``npn13g2_devices`` and ``npn_steps_million``

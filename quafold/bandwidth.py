@@ -40,11 +40,11 @@ def main():
         crossings.append(float(near[0]))
     stimulus = frontend.FRONT.replace("RINP inp_src inp 50", "VACP inp_src inp_ac DC 0 AC 0.5\nRINP inp_ac inp 50")
     stimulus = stimulus.replace("RINN inn_src inn 50", "VACN inn_src inn_ac DC 0 AC -0.5\nRINN inn_ac inn 50")
-    runs = []
+    # one deck a point, so that a point whose operating point KLU misses is the only one run again
     for m, level in enumerate(crossings):
-        runs.append(f"alter VX dc = {level:.4f}\nac dec 40 1e8 4e10\nwrdata bandwidth_{m}.txt mag({RING[m]})")
-    body = stimulus + ".control\n" + "\n".join(runs) + "\n.endc\n"
-    deck.run("bandwidth", deck.assemble("quafold bandwidth: input pins to ring outputs", body))
+        control = f"alter VX dc = {level:.4f}\nac dec 40 1e8 4e10\nwrdata bandwidth_{m}.txt mag({RING[m]})"
+        body = stimulus + deck.CONTROL + "\n" + control + "\n.endc\n"
+        deck.run(f"bandwidth_{m}", deck.assemble(f"quafold bandwidth: input pins to ring output {m}", body))
     corners = []
     for m in range(16):
         table = read_wrdata(folder / f"bandwidth_{m}.txt", 1)

@@ -7,6 +7,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "quafold.sp"
+# every deck's control block opens with this: one thread a run, where ngspice would start two
+CONTROL = ".control\nset num_threads=1"
+# SOLVERS
+# KLU takes under half of sparse LU's time for an operating point and needs the shunts to get through it, but
+# at slow_hot it found none for the ring check, where sparse LU with no shunts does.
+SOLVERS = [("KLU with 3.3 nS shunts", ".options klu rshunt=3e8"), ("sparse LU", ".options sparse")]
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|operating point failed|Transient op failed")
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|timestep too small|"
                     r"could not be simulated|no such vector|Unable to open", re.M)
 
@@ -31,22 +38,39 @@ def top_level():
 def assemble(title, body):
     header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
-    return f"{title}\n.include {header}\n.include {netlist}\n{top_level()}\n{body}\n.end\n"
+    guesses = ROOT / "benches" / "operating_point.inc"
+    return f"{title}\n.include {header}\n.include {netlist}\n.include {guesses}\n{top_level()}\n{body}\n.end\n"
 
 
-def run(name, text):
-    """Run one deck in the bench's own folder; any ngspice error stops the bench. The bench's time limit is
-    signoff's own."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def attempt(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    failure = FAILED.search(log)
-    if done.returncode != 0 or failure:
-        raise SystemExit(f"{deck}: ngspice failed ({failure[0] if failure else 'exit %d' % done.returncode}); see {name}.log")
-    return log
+    failure = FAILED.search(log) or NO_OPERATING_POINT.search(log)
+    if done.returncode != 0 and not failure:
+        return log, f"exit {done.returncode}"
+    return log, failure[0] if failure else None
+
+
+def run(name, text):
+    """Run one deck in the bench's own folder under each solver in turn until one finds every operating point;
+    any other ngspice error stops the bench. The bench's time limit is signoff's own."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if CONTROL not in text:
+        raise SystemExit(f"{name}: the deck has no control block opening with {CONTROL!r}")
+    for number, (label, options) in enumerate(SOLVERS):
+        log, failure = attempt(folder, name, text.replace(CONTROL, f"{options}\n{CONTROL}", 1))
+        if failure is None:
+            print(f"{name}: every operating point found under {label}")
+            return log
+        if number + 1 < len(SOLVERS) and NO_OPERATING_POINT.search(log):
+            (folder / f"{name}.log").rename(folder / f"{name}_{number}.log")
+            print(f"{name}: an operating point failed under {label} (log {name}_{number}.log); running again")
+            continue
+        raise SystemExit(f"{folder / name}.sp: ngspice failed ({failure}); see {name}.log")
+    raise SystemExit(f"{name}: no solver was tried")
 
 
 def drawn(cell):

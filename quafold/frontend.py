@@ -31,9 +31,9 @@ RINN inn_src inn 50
 .options method=gear reltol=1e-4
 """ % {"half": LSB / 2}
 
-# the string tops and the sinks' gate follow the corner's Vbe, which moves with VCC across the corners
-TOPS = "{vdd-1.25-0.23*(3.3-vdd)}"
-GATE = "{1.44-0.117*vdd}"
+# the guesses' parameters come from the deck's include of operating_point.inc
+TOPS = "{string_top}"
+GATE = "{sink_gate}"
 
 RING = SOURCES + f"""XDUT vcc 0 inp inn {' '.join(RING_NODES)} quafold_ring
 .nodeset v(xdut.tp0)={TOPS} v(xdut.tn0)={TOPS} v(nb)={GATE}
@@ -60,7 +60,7 @@ def sweep(name, vectors, low=-16.0, high=80.0, step=0.25):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     saved = " ".join(f"({vector})" for vector in vectors)
     control = f"""
-.control
+{deck.CONTROL}
 dc VX 32 {low} {-step}
 wrdata {name}_low.txt {saved}
 dc VX 32 {high} {step}

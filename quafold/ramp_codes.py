@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from quafold import netlist
 from quafold.waves import read_wrdata, rising_crossings
 
 BITS = ["d0", "d1", "d2", "d3", "d4", "d5", "ovr", "unr"]
@@ -62,6 +63,20 @@ def effort(log):
     return float(seconds[-1]), int(steps[-1])
 
 
+def npn_devices(folder):
+    """npn13G2 instances in the converter's analog part, from the run's own deck and cells."""
+    try:
+        text = "\n".join((folder / name).read_text() for name in ("cells.spice", "run.sp"))
+        ports = netlist.subcircuits(text)["quafold_analog"][0]
+        found = netlist.flatten(text, "quafold_analog", "xana", ports)
+    except (OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"ramp_codes: cannot count the npn13G2 of the run's netlist ({error})") from None
+    count = sum(1 for _, model, _ in found if model == "npn13g2")
+    if count == 0:
+        raise SystemExit("ramp_codes: the run's netlist holds no npn13G2 under quafold_analog")
+    return count
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
@@ -78,6 +93,9 @@ def main():
     seconds, steps = effort((folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else "")
     print("cpu_s = %.1f" % seconds)
     print("accepted_steps = %d" % steps)
+    devices = npn_devices(folder)
+    print("npn13g2_devices = %d" % devices)
+    print("npn_steps_million = %.2f" % (steps * devices / 1e6))
     print("words = %d" % len(words))
     print("codes read: " + " ".join("x" if word is None else str(word) for word in words))
     print("missing_codes = %d" % missing)

@@ -17,9 +17,8 @@ import numpy as np
 from quafold import deck, frontend
 from quafold.waves import read_wrdata
 
-# a few points near mid-scale, where the operating point is found from the nodesets; each starts from its
-# neighbour and every one is checked. Further sweeps lost the bias core at slow_cold and slow_hot.
-START, STOP, STEP = 32.0, 30.0, -0.5
+# one point in each folder period across the range, each from an operating point of its own
+POINTS = [2.0, 17.0, 32.0, 47.0, 62.0]
 SEGMENT = re.compile(r"(?im)^XR(\d+)\s+M(\d+)\s+M(\d+)\s+\S+\s+rppd\s+w=(\S+)\s+l=(\S+)")
 
 
@@ -70,14 +69,17 @@ def main():
     ohms = [f"i(VRR{n})" for n in range(len(shapes))]
     saved = ohms + nodes + base
     body = frontend.FRONT + replicas + f"""
-.control
+{deck.CONTROL}
 save all {' '.join(base)}
-dc VX {START} {STOP} {STEP}
-wrdata ring_points.txt {' '.join(saved)}
-.endc
+set appendwrite
+""" + "".join(f"dc VX {x} {x} 1\nwrdata ring_points.txt {' '.join(saved)}\n" for x in POINTS) + """.endc
 """
+    # the points are appended one by one, so a table left by an earlier run must go first
+    (folder / "ring_points.txt").unlink(missing_ok=True)
     deck.run("ring", deck.assemble("quafold ring: equations against the operating point", body))
     table = read_wrdata(folder / "ring_points.txt", len(saved))
+    if len(table[0]) != len(POINTS):
+        raise SystemExit(f"ring: {len(table[0])} of {len(POINTS)} points came back; see ring.log")
     count = len(shapes)
     resistance = {shape: -1 / np.array(column) for shape, column in zip(shapes, table[1:1 + count])}
     measured = np.array(table[1 + count:33 + count]).T

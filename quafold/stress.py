@@ -43,7 +43,7 @@ def main():
     lv = sorted({node for _, model, nodes in found if model.startswith("sg13_lv") for node in nodes.values() if node != "0"})
     if not npn or not lv:
         raise SystemExit(f"stress: found {len(npn)} npn13G2 and {len(lv)} sg13_lv terminals under the top; expected both")
-    lines = [".control", "run"]
+    lines = [deck.CONTROL, "run"]
     for n, (path, nodes) in enumerate(npn):
         lines += [f"let vce{n} = v({nodes['c']}) - v({nodes['e']})", f"meas tran peak_vce{n} max vce{n} from=1.5n", f"meas tran low_vce{n} min vce{n} from=1.5n"]
     for n, node in enumerate(lv):

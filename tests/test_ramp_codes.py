@@ -79,3 +79,25 @@ def test_effort_read_from_rusage_lines():
     assert effort(log) == (99.2, 2770)
     with pytest.raises(SystemExit):
         effort("no rusage here")
+
+
+def test_npn_count_follows_the_hierarchy(tmp_path):
+    from quafold.ramp_codes import npn_devices
+
+    (tmp_path / "cells.spice").write_text(
+        ".subckt pair a b e vss\nxq1 a b e vss npn13G2 Nx=1\nxq2 b a e vss npn13G2 Nx=4\nxr1 a e vss rppd w=1u l=2u\n.ends pair\n")
+    (tmp_path / "run.sp").write_text(
+        "* deck\n.subckt quafold_analog p n vss\nx1 p n t vss pair\nx2 n p t vss pair\nxm t p vss vss sg13_hv_nmos w=1u l=1u\n"
+        ".ends quafold_analog\nxana p n 0 quafold_analog\n")
+    assert npn_devices(tmp_path) == 4
+
+
+def test_npn_count_fails_without_the_netlist(tmp_path):
+    from quafold.ramp_codes import npn_devices
+
+    with pytest.raises(SystemExit):
+        npn_devices(tmp_path)
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "run.sp").write_text(".subckt quafold_analog p n vss\nx1 p n vss missing_cell\n.ends quafold_analog\n")
+    with pytest.raises(SystemExit):
+        npn_devices(tmp_path)

@@ -1,0 +1,4 @@
+* OPERATING-POINT GUESSES
+* The string tops and the sinks' gate follow the corner's Vbe, which moves with VCC across the corners.
+.param string_top={vdd-1.25-0.23*(3.3-vdd)}
+.param sink_gate={1.44-0.117*vdd}

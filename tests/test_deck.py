@@ -1,0 +1,75 @@
+import os
+import stat
+import sys
+
+import pytest
+
+from quafold import deck
+
+# A stand-in for ngspice: it reads the deck named last on its command line and prints what the real one
+# would for the case that the deck's first line names.
+FAKE = """#!{python}
+import sys
+text = open(sys.argv[-1]).read()
+title = text.splitlines()[0]
+solver = "klu" if ".options klu" in text else "sparse"
+if title == "no point under klu" and solver == "klu":
+    print("Error: The operating point could not be simulated successfully.")
+elif title == "no point at all":
+    print("AC operating point failed -")
+elif title == "missing vector":
+    print("Error: no such vector v(out)")
+elif title == "crash":
+    sys.exit(3)
+print("solved under " + solver)
+"""
+
+
+@pytest.fixture
+def ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(FAKE.format(python=sys.executable))
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def body(title):
+    return f"{title}\nr1 a 0 1k\n{deck.CONTROL}\nop\n.endc\n.end\n"
+
+
+def test_klu_serves_when_it_finds_the_point(ngspice, capsys):
+    log = deck.run("plain", body("plain"))
+    assert "solved under klu" in log
+    assert "under KLU" in capsys.readouterr().out
+    assert not (ngspice / "plain_0.log").exists()
+
+
+def test_sparse_runs_again_where_klu_finds_no_point(ngspice, capsys):
+    log = deck.run("retry", body("no point under klu"))
+    assert "solved under sparse" in log
+    assert (ngspice / "retry_0.log").is_file()
+    assert "could not be simulated" in (ngspice / "retry_0.log").read_text()
+    printed = capsys.readouterr().out
+    assert "failed under KLU" in printed and "under sparse LU" in printed
+
+
+def test_no_point_under_either_solver_fails(ngspice):
+    with pytest.raises(SystemExit):
+        deck.run("hopeless", body("no point at all"))
+
+
+def test_other_errors_fail_without_a_second_run(ngspice):
+    with pytest.raises(SystemExit):
+        deck.run("vector", body("missing vector"))
+    assert not (ngspice / "vector_0.log").exists()
+    with pytest.raises(SystemExit):
+        deck.run("crash", body("crash"))
+
+
+def test_deck_without_the_control_block_fails(ngspice):
+    with pytest.raises(SystemExit):
+        deck.run("bare", "bare\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")

@@ -1,0 +1,41 @@
+# Operating points cost most of the run
+
+Most of the CPU time of the benches outside the ramp went into operating points. One operating point of the
+front end with its comparators took 2,900 Newton iterations and about 80 s on this machine under sparse LU,
+and the bandwidth bench needs 16 of them at each corner.
+
+Cause: ngspice's first Newton attempt fails on almost every deck of this converter, so every operating point
+goes through gmin stepping. It fails on very small circuits too (slow models at 27 C):
+
+- One npn13G2 with every terminal at 0 V needs gmin stepping. Its initial junction voltages are set to the
+  critical voltage, not to the terminals' levels, and the first solve lands far from zero.
+- An npn13G2 whose collector feeds the source of an hv NMOS cascode (the bias core, the comparator tails, the
+  clock buffer) needs gmin stepping, because the NMOS starts off and the collector node has almost no
+  conductance. An hv NMOS with a current sink at its source behaves the same way.
+- The bias block alone needs 160 iterations and one comparator with its bias 1,300 to 1,500, most of them in
+  true gmin stepping. The held latches make the comparator the hard part.
+
+What we tried on the whole front end, and what it gave:
+
+| Change | Result |
+|---|---|
+| `gshunt` 1e-12 to 1e-9 | no change in the first attempt or the iteration count |
+| `itl1` = 1000 | direct Newton still failed, same gmin stepping |
+| nodesets on all 2,400 nodes from a converged point | under sparse LU, two AC points in 3,300 iterations and 111 s against 8,200 and 158 s; under KLU ngspice ran out of memory |
+| nodesets on the 19 held slave latches | half the iterations but the same time |
+| `.ic` on all 3,200 nodes of the held-back netlist, then `tran` | 254 iterations in all, but 200 s of matrix loading, since each held node's row is cleared against every node at every iteration |
+| `.ic` with `uic` | stopped at the first time point |
+| KLU with 3.3 nS shunts (`rshunt = 3e8`) | the same iterations in under half the time (two AC points: 68 s against 158 s) |
+| one thread a run (`set num_threads = 1`) | ngspice starts two by default; one thread used a fifth less CPU for the same point |
+
+On the held-back netlist a `dc temp 27 105 6` sweep reached the slow_hot operating point from 27 C where a
+plain operating point at 105 C failed, but ngspice starts every later analysis from scratch, so the swept
+solution cannot be handed to an AC or transient run. Option `noopac` applies only to linear circuits.
+
+Fix: every command bench runs its deck under KLU with 3.3 nS shunts first and, where an operating point
+fails, once more under sparse LU with no shunts, which is how the benches ran before; each bench prints the
+solver that served. Every deck runs one thread. KLU found no operating point for the ring check at slow_hot,
+so that corner takes the second run.
+
+Status: open. The operating points still need gmin stepping, so the bandwidth bench stays above the plan's
+tenth of the ramp's CPU.
