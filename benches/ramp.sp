@@ -47,9 +47,10 @@ CDCLK dclk 0 10f
 .nodeset v(xdut.xana.xfront.xring.tp0)={string_top} v(xdut.xana.xfront.xring.tn0)={string_top} v(xdut.xana.xfront.nb)={sink_gate}
 * KLU needs the shunts to get through the operating point at every corner; it cut the step time by a third.
 * The trapezoidal rule at 10 ps and reltol 1e-3 takes under half the steps of Gear at 5 ps and 1e-4. Gear at
-* 10 ps lost its step 60 ps into the run at fast_hot.
+* 10 ps lost its step 60 ps into the run at fast_hot, and the trapezoidal rule did the same 50 ps in at tt
+* unless the print step is 0.1 ps, from which ngspice takes its first step.
 .options method=trap reltol=1e-3 klu rshunt=3e8
-.tran 2p 142n 0 10p
+.tran 0.1p 142n 0 10p
 
 .meas tran ivcc avg i(VCC) from=6n to=134n
 .meas tran analog_power_mw param='-ivcc*vdd*1000'

@@ -160,7 +160,8 @@ history, and the rows below say what the converter as it stands has.
    * - S6
      - The schematic core reaches only 1.84 GHz at slow_cold before any wiring.
      - major
-     - Open.
+     - The comparator preamp inputs were the dominant load of the folder outputs and the ring. Their pair
+       is now Nx = 2, which halves that load; the drawn core's wiring is still to come.
      - ``bandwidth`` bench, printing ``f3db_schematic_ghz``; row ``bandwidth`` pending
    * - T1
      - Four trim bits over a range of 8 sigma leave 1.2 mV of rounding, and a steered DAC with no zero code
@@ -185,11 +186,12 @@ history, and the rows below say what the converter as it stands has.
      - Two more segments lower the string's pole from 4.9 to 3.9 GHz and the trim adds load at the folder
        outputs, while only 61.5 mW remains under the power row.
      - critical
-     - Open, as in S6.
+     - Open. The margin won in S6 costs no power, and the strings are not extended yet.
      - ``bandwidth`` bench; ``ramp`` bench: row ``analog_power``
    * - T5
      - 702 npn13G2 at the revised plan's counts would take about 33 minutes a corner in the ramp.
      - major
-     - The ramp runs under the trapezoidal rule at 10 ps and reltol 1e-3, and prints its CPU time, steps,
-       npn13G2 count and npn13G2-steps at every corner.
+     - The ramp runs under the trapezoidal rule at 10 ps and reltol 1e-3, and again under Gear at 5 ps
+       where that run loses its step. It prints its CPU time, steps, npn13G2 count and npn13G2-steps at
+       every corner.
      - ``ramp`` bench: ``cpu_s``, ``accepted_steps``, ``npn13g2_devices`` and ``npn_steps_million``

@@ -1,11 +1,14 @@
 .subckt comparator INP INN CKP CKN OUTP OUTN VCC VSS NB
 
 * PREAMP
-* Always on, so the ring sees the same base current in both clock phases. Nx=4 cuts the
-* thermal resistance to 0.29 of one emitter's, and with it the offset that a full-scale
-* sample leaves behind. 100 uA on 2 kohm gives a gain of 3.8 at tt.
-xq1 PN INP EPRE VSS npn13G2 Nx=4
-xq2 PP INN EPRE VSS npn13G2 Nx=4
+* Always on, so the ring sees the same base current in both clock phases. 100 uA on 2 kohm
+* gives a gain of 3.8 at tt.
+* The 32 preamp inputs are the ring's main load. Nx=2 halves each input's capacitance, mostly
+* Miller Cbc (58 to 29 fF at slow_cold), which lifts the slow_cold bandwidth from 1.84 to
+* 2.57 GHz. The smaller emitter heats more, so a long full-scale hold leaves 0.6 mV at the
+* input at tt, against 0.35 mV at Nx=4.
+xq1 PN INP EPRE VSS npn13G2 Nx=2
+xq2 PP INN EPRE VSS npn13G2 Nx=2
 xmpre EPRE NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 xrpp VCC PP VSS rppd w=2u l=15.3u
 xrpn VCC PN VSS rppd w=2u l=15.3u

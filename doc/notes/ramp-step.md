@@ -11,4 +11,12 @@ mid-scale towards the start of the ramp. The same stop was seen on the held-back
 Fix: the ramp runs under the trapezoidal rule at 10 ps and reltol 1e-3. All four corners gave every code in
 order with no sparkle, in 17,415 to 18,405 steps and 820 to 991 CPU-seconds, and 298.51 mW at tt as before.
 
-Status: closed for the converter as it stands; Gear at 10 ps is not used.
+With the comparator preamps at Nx = 2 the trapezoidal run lost its step as well, 50 ps into the run at tt.
+On 2 ns runs of that deck a print step of 0.1 ps in place of 2 ps, from which ngspice takes its first step,
+ran through, as did an 8 ps limit, reltol 1e-4, or Gear at 5 ps; the 0.1 ps print step took the fewest
+steps. The ramp is now a command bench (`quafold/ramp.py`) that runs the deck as it stands and, where the
+run loses its step or its operating point, runs it again under Gear at 5 ps and reltol 1e-4, the settings
+of the first converter. The bench prints which settings served.
+
+Status: open. The start of the run is sensitive to the integration settings for a reason not found, and the
+second settings cost about twice the steps.
