@@ -148,8 +148,10 @@ history, and the rows below say what the converter as it stands has.
      - 6 of 80 linearity runs stopped at their first point in the bias core, so the bench could not judge
        20 seeds.
      - major
-     - Every command bench now runs its deck under KLU and, where an operating point fails, once more
-       under sparse LU. Whether the bias core has a second state under mismatch is open.
+     - The two dies that still found no operating point under any solver started up normally from a
+       supply ramp, so the failures are numerical. Every command bench tries KLU with two shunt values
+       and sparse LU, and a DC sweep whose first point no solver finds is taken again as a slow transient
+       from a supply ramp.
      - ``linearity`` bench, 20 seeds at every corner
    * - S5
      - The comparator and timing benches fed NB from an ideal 1.2 V source and a current-controlled source.

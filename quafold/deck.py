@@ -10,9 +10,11 @@ TOP = ROOT / "spice" / "quafold.sp"
 # every deck's control block opens with this: one thread a run, where ngspice would start two
 CONTROL = ".control\nset num_threads=1"
 # SOLVERS
-# KLU takes under half of sparse LU's time for an operating point and needs the shunts to get through it, but
-# at slow_hot it found none for the ring check, where sparse LU with no shunts does.
-SOLVERS = [("KLU with 3.3 nS shunts", ".options klu rshunt=3e8"), ("sparse LU", ".options sparse")]
+# KLU takes under half of sparse LU's time for an operating point and needs the shunts to get through it.
+# Which shunt serves depends on the corner and the point: at slow_hot 10 nS found a bandwidth point in 29 s
+# where 3.3 nS failed and sparse LU took 14 minutes. Sparse LU with no shunts comes last.
+SOLVERS = [("KLU with 3.3 nS shunts", ".options klu rshunt=3e8"), ("KLU with 10 nS shunts", ".options klu rshunt=1e8"),
+           ("sparse LU", ".options sparse")]
 NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|operating point failed|Transient op failed")
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|timestep too small|"
                     r"could not be simulated|no such vector|Unable to open", re.M)
@@ -42,6 +44,10 @@ def assemble(title, body):
     return f"{title}\n.include {header}\n.include {netlist}\n.include {guesses}\n{top_level()}\n{body}\n.end\n"
 
 
+class NoOperatingPoint(SystemExit):
+    """ngspice found no operating point under any of the solvers."""
+
+
 def attempt(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -65,11 +71,12 @@ def run(name, text):
         if failure is None:
             print(f"{name}: every operating point found under {label}")
             return log
-        if number + 1 < len(SOLVERS) and NO_OPERATING_POINT.search(log):
+        lost = NO_OPERATING_POINT.search(log)
+        if number + 1 < len(SOLVERS) and lost:
             (folder / f"{name}.log").rename(folder / f"{name}_{number}.log")
             print(f"{name}: an operating point failed under {label} (log {name}_{number}.log); running again")
             continue
-        raise SystemExit(f"{folder / name}.sp: ngspice failed ({failure}); see {name}.log")
+        raise (NoOperatingPoint if lost else SystemExit)(f"{folder / name}.sp: ngspice failed ({failure}); see {name}.log")
     raise SystemExit(f"{name}: no solver was tried")
 
 

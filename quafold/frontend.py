@@ -67,9 +67,51 @@ dc VX 32 {high} {step}
 wrdata {name}_high.txt {saved}
 .endc
 """
-    deck.run(name, deck.assemble(f"quafold {name}: DC sweep up to the comparators", RING + control))
+    try:
+        deck.run(name, deck.assemble(f"quafold {name}: DC sweep up to the comparators", RING + control))
+    except deck.NoOperatingPoint as failure:
+        print(f"{name}: {failure}; sweeping again by a slow transient from a supply ramp")
+        return slow_sweep(name, vectors, low, high, step)
     down = read_wrdata(folder / f"{name}_low.txt", len(vectors))
     up = read_wrdata(folder / f"{name}_high.txt", len(vectors))
     x = np.concatenate([down[0][::-1], up[0][1:]])
     columns = [np.concatenate([a[::-1], b[1:]]) for a, b in zip(down[1:], up[1:])]
     return x, columns
+
+
+# SLOW SWEEP
+# Some dies' DC operating point defeats every solver while the same die starts up from a supply ramp, so
+# that sweep starts from zero: 10 us of ramp and 10 us of settling, then x from mid-scale down to the low
+# end and up to the high end at one LSB a microsecond, slow against every time constant but the bias loop's.
+RAMP = 10e-6
+RATE = 1e-6
+
+
+def slow_sweep(name, vectors, low, high, step):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    start = 2 * RAMP
+    bottom = start + (32 - low) * RATE
+    stop = bottom + (high - low) * RATE
+    text = RING
+    for old, new in (("VCC vcc 0 {vdd}", f"VCC vcc 0 PWL(0 0 {RAMP:g} {{vdd}})"),
+                     ("VX xs 0 32", f"VX xs 0 PWL(0 32 {start:g} 32 {bottom:g} {low:g} {stop:g} {high:g})"),
+                     ("V = {cm} + ", "V = V(vcc)/{vdd}*{cm} + "), ("V = {cm} - ", "V = V(vcc)/{vdd}*{cm} - ")):
+        if old not in text:
+            raise SystemExit(f"{name}: the ring deck no longer holds '{old}' for the slow sweep")
+        text = text.replace(old, new)
+    saved = " ".join(["v(xs)"] + [f"({vector})" for vector in vectors])
+    control = f"""
+{deck.CONTROL}
+tran 20n {stop:g} 0 20n
+wrdata {name}_slow.txt {saved}
+.endc
+"""
+    deck.run(f"{name}_slow", deck.assemble(f"quafold {name}: slow transient sweep up to the comparators", text + control))
+    table = read_wrdata(folder / f"{name}_slow.txt", len(vectors) + 1)
+    rising = table[0] >= bottom
+    swept = table[1][rising]
+    if swept.min() > low + 1e-6 or swept.max() < high - 1e-6 or np.any(np.diff(swept) < 0):
+        raise SystemExit(f"{name}: the slow sweep's x does not rise from {low} to {high}")
+    swept, first = np.unique(swept, return_index=True)
+    x = np.arange(low, high + step / 2, step)
+    return x, [np.interp(x, swept, column[rising][first]) for column in table[2:]]

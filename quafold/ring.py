@@ -17,8 +17,10 @@ import numpy as np
 from quafold import deck, frontend
 from quafold.waves import read_wrdata
 
-# one point in each folder period across the range, each from an operating point of its own
-POINTS = [2.0, 17.0, 32.0, 47.0, 62.0]
+# Every point of two sweeps out from mid-scale, where the operating point is found at every corner, to
+# x = 2 and x = 62. Steps of a quarter LSB carry Newton from point to point at slow_hot, where one-LSB steps
+# lost the bias core partway down and operating points of their own failed away from mid-scale.
+LOW, MIDDLE, HIGH, STEP = 2.0, 32.0, 62.0, 0.25
 SEGMENT = re.compile(r"(?im)^XR(\d+)\s+M(\d+)\s+M(\d+)\s+\S+\s+rppd\s+w=(\S+)\s+l=(\S+)")
 
 
@@ -71,15 +73,19 @@ def main():
     body = frontend.FRONT + replicas + f"""
 {deck.CONTROL}
 save all {' '.join(base)}
-set appendwrite
-""" + "".join(f"dc VX {x} {x} 1\nwrdata ring_points.txt {' '.join(saved)}\n" for x in POINTS) + """.endc
+dc VX {MIDDLE} {HIGH} {STEP}
+wrdata ring_high.txt {' '.join(saved)}
+dc VX {MIDDLE} {LOW} {-STEP}
+wrdata ring_low.txt {' '.join(saved)}
+.endc
 """
-    # the points are appended one by one, so a table left by an earlier run must go first
-    (folder / "ring_points.txt").unlink(missing_ok=True)
     deck.run("ring", deck.assemble("quafold ring: equations against the operating point", body))
-    table = read_wrdata(folder / "ring_points.txt", len(saved))
-    if len(table[0]) != len(POINTS):
-        raise SystemExit(f"ring: {len(table[0])} of {len(POINTS)} points came back; see ring.log")
+    halves = [read_wrdata(folder / f"ring_{half}.txt", len(saved)) for half in ("low", "high")]
+    table = [np.concatenate([low[::-1], high[1:]]) for low, high in zip(*halves)]
+    expected = round((HIGH - LOW) / STEP) + 1
+    if len(table[0]) != expected or abs(table[0][0] - LOW) > 1e-6 or abs(table[0][-1] - HIGH) > 1e-6:
+        raise SystemExit(f"ring: the sweeps gave {len(table[0])} points from x = {table[0][0]} to {table[0][-1]}, "
+                         f"not {expected} from {LOW} to {HIGH}; see ring.log")
     count = len(shapes)
     resistance = {shape: -1 / np.array(column) for shape, column in zip(shapes, table[1:1 + count])}
     measured = np.array(table[1 + count:33 + count]).T

@@ -2,6 +2,7 @@ import os
 import stat
 import sys
 
+import numpy as np
 import pytest
 
 from quafold import deck
@@ -73,3 +74,61 @@ def test_other_errors_fail_without_a_second_run(ngspice):
 def test_deck_without_the_control_block_fails(ngspice):
     with pytest.raises(SystemExit):
         deck.run("bare", "bare\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+
+
+def test_no_point_under_every_solver_says_so(ngspice):
+    with pytest.raises(deck.NoOperatingPoint):
+        deck.run("hopeless", body("no point at all"))
+    with pytest.raises(SystemExit) as caught:
+        deck.run("vector", body("missing vector"))
+    assert not isinstance(caught.value, deck.NoOperatingPoint)
+
+
+# A stand-in for the slow sweep's transient: x follows the deck's own PWL, and the saved vectors are
+# x - 20 and 2 (x - 40), so their crossings are known.
+FAKE_SWEEP = """#!{python}
+import re, sys
+import numpy as np
+text = open(sys.argv[-1]).read()
+numbers = [float(word) for word in re.search(r"VX xs 0 PWL\\(([^)]*)\\)", text)[1].split()]
+times, levels = numbers[0::2], numbers[1::2]
+table = re.search(r"wrdata (\\S+)", text)[1]
+time = np.arange(0, times[-1] + 1e-9, 20e-9)
+x = np.interp(time, times, levels)
+columns = [time, x, time, x - 20, time, 2 * (x - 40)]
+np.savetxt(table, np.column_stack(columns))
+print("done")
+"""
+
+
+@pytest.fixture
+def sweep_bench(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(FAKE_SWEEP.format(python=sys.executable))
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* stand-in\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    return tmp_path
+
+
+def test_slow_sweep_reads_the_rising_half(sweep_bench):
+    from quafold.frontend import slow_sweep
+
+    x, (first, second) = slow_sweep("sweep", ["v(a)", "v(b)"], -2.0, 66.0, 0.5)
+    assert x[0] == -2.0 and x[-1] == 66.0 and len(x) == 137
+    assert np.allclose(first, x - 20, atol=1e-6)
+    assert np.allclose(second, 2 * (x - 40), atol=1e-6)
+
+
+def test_slow_sweep_without_its_table_fails(sweep_bench):
+    from quafold.frontend import slow_sweep
+
+    script = sweep_bench / "bin" / "ngspice"
+    script.write_text(f"#!{sys.executable}\nprint('done')\n")
+    with pytest.raises(SystemExit):
+        slow_sweep("sweep", ["v(a)"], -2.0, 66.0, 0.5)

@@ -32,10 +32,16 @@ On the held-back netlist a `dc temp 27 105 6` sweep reached the slow_hot operati
 plain operating point at 105 C failed, but ngspice starts every later analysis from scratch, so the swept
 solution cannot be handed to an AC or transient run. Option `noopac` applies only to linear circuits.
 
-Fix: every command bench runs its deck under KLU with 3.3 nS shunts first and, where an operating point
-fails, once more under sparse LU with no shunts, which is how the benches ran before; each bench prints the
-solver that served. Every deck runs one thread. KLU found no operating point for the ring check at slow_hot,
-so that corner takes the second run.
+Fix: every command bench runs its deck under KLU with 3.3 nS shunts first, then under KLU with 10 nS shunts,
+and last under sparse LU with no shunts, which is how the benches ran before; each bench prints the solver
+that served. Every deck runs one thread. At slow_hot one bandwidth point failed under 3.3 nS, and sparse LU
+worked on it for 14 minutes and failed too, where 10 nS found it in 29 s. The ring check's five operating
+points of their own across the range all failed at slow_hot under KLU with 3.3 nS, and sparse LU was still
+at the first of them (x = 2) when the bench's 20 minutes ran out. The check now sweeps out from mid-scale
+in quarter-LSB steps, which carried Newton across the whole range in under a minute; one-LSB steps lost
+the bias core partway down. Where no solver finds a DC sweep's first
+point, the linearity, folder and bandwidth sweeps start the die from a supply ramp instead (note on the
+mismatch seeds' operating point).
 
 Status: open. The operating points still need gmin stepping, so the bandwidth bench stays above the plan's
 tenth of the ramp's CPU.
