@@ -26,15 +26,20 @@ print("solved under " + solver)
 """
 
 
-@pytest.fixture
-def ngspice(tmp_path, monkeypatch):
+def install(tmp_path, monkeypatch, program):
+    """Put a stand-in ngspice first on PATH and make tmp_path the bench's folder."""
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text(FAKE.format(python=sys.executable))
+    script.write_text(program.format(python=sys.executable))
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+@pytest.fixture
+def ngspice(tmp_path, monkeypatch):
+    install(tmp_path, monkeypatch, FAKE)
     return tmp_path
 
 
@@ -103,13 +108,7 @@ print("done")
 
 @pytest.fixture
 def sweep_bench(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(FAKE_SWEEP.format(python=sys.executable))
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    install(tmp_path, monkeypatch, FAKE_SWEEP)
     for name in ("header", "netlist"):
         (tmp_path / f"{name}.spice").write_text("* stand-in\n")
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
