@@ -70,16 +70,17 @@ def main():
     # a name followed by a parenthesis reads as a function call to ngspice, so the currents go first
     ohms = [f"i(VRR{n})" for n in range(len(shapes))]
     saved = ohms + nodes + base
-    body = frontend.FRONT + replicas + f"""
+    # each half in a deck of its own, so that only a half that KLU loses runs again: at slow_cold KLU lost
+    # the low half at x = 31.5, and sparse LU took it in about four minutes
+    for half, end, step in (("high", HIGH, STEP), ("low", LOW, -STEP)):
+        body = frontend.FRONT + replicas + f"""
 {deck.CONTROL}
 save all {' '.join(base)}
-dc VX {MIDDLE} {HIGH} {STEP}
-wrdata ring_high.txt {' '.join(saved)}
-dc VX {MIDDLE} {LOW} {-STEP}
-wrdata ring_low.txt {' '.join(saved)}
+dc VX {MIDDLE} {end} {step}
+wrdata ring_{half}.txt {' '.join(saved)}
 .endc
 """
-    deck.run("ring", deck.assemble("quafold ring: equations against the operating point", body))
+        deck.run(f"ring_{half}", deck.assemble(f"quafold ring: equations against the operating point, {half} half", body))
     halves = [read_wrdata(folder / f"ring_{half}.txt", len(saved)) for half in ("low", "high")]
     table = [np.concatenate([low[::-1], high[1:]]) for low, high in zip(*halves)]
     expected = round((HIGH - LOW) / STEP) + 1
