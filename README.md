@@ -15,11 +15,11 @@ bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block
 
 ## Results
 
-Figures from the whole `signoff run` of commit e308ebd by `.ci/run` in a clean clone with an empty HOME on
-2026-12-20, which took 40.4 minutes and 279 CPU-minutes on 8 cores, over the budget of 200 CPU-minutes. The
-same code took 17.5 minutes and 118 CPU-minutes in the run of de9148b on an earlier machine. Every block is
-on its schematic with estimated wire loads. Untrimmed linearity is taken at the comparators' inputs, 20
-mismatch seeds a corner; some seeds' operating points failed and are counted apart.
+Figures from the whole `signoff run` of commit 1a5d628 by `.ci/run` in a clean clone with an empty HOME on
+2026-12-20, which took 25.3 minutes and 155 CPU-minutes (user time) on 8 cores, within the budget of 200
+CPU-minutes. The run of e308ebd on the same machine had taken 40.4 minutes and 279 CPU-minutes. Every
+block is on its schematic with estimated wire loads. Untrimmed linearity is taken at the comparators'
+inputs, 20 mismatch seeds a corner.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -28,20 +28,25 @@ mismatch seeds a corner; some seeds' operating points failed and are counted apa
 | comparator, 1 mV to full CMOS level | at most 400 ps | 273.9 ps | slow_cold |
 | npn13G2 VCE, converting | at most 1.5 V | 1.47 V | fast_hot |
 | npn13G2 VCE, model card | at most 1.6 V | 1.72 V, open | slow_cold |
+| npn13G2 VCE, lowest while converting | at least 0.35 V | 0.359 V | slow_cold |
 | sg13_lv terminals | at most 1.32 V | 1.32 V | fast_hot |
-| ring equations against the operating point | at most 0.5 mV | 0.000012 mV | all four corners |
+| ring equations against the operating point, x = 2 to 62 | at most 0.5 mV | 0.019 mV | all four corners |
 | bias start-up, 1 us and 1 ms ramps | at most 10 us | settled before the ramp ends | all four corners |
 | bias loop phase margin | at least 45 deg | 94.8 deg | slow_cold |
 | encoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| DCLK setup, hold | at least 100 ps | 492 ps, 439 ps | slow_cold, fast_hot |
+| DCLK setup, hold | at least 100 ps | 493 ps, 439 ps | slow_cold, fast_hot |
 | folder symmetry | at most 5 % | 6.76 %, open | slow_hot |
-| bandwidth, schematic core | at least 2 GHz (judged extracted) | 1.84 to 2.59 GHz | slow_cold to fast_hot |
-| DNL before trim | (stretch) | 0.17 to 0.84 LSB | 74 of 80 seeds |
-| INL before trim, best fit | (stretch) | 0.43 to 2.61 LSB | 74 of 80 seeds |
+| bandwidth, schematic | at least 2 GHz (judged extracted) | 2.57 to 3.48 GHz | slow_cold to fast_hot |
+| DNL before trim | (stretch) | 0.17 to 0.84 LSB | 79 of 80 seeds |
+| INL before trim, best fit | (stretch) | 0.43 to 2.61 LSB | 79 of 80 seeds |
+| comparator offset sigma, 19 comparators of a die | (stretch) | 3.5 to 5.2 mV | two dies at tt and two at slow_hot |
 | trimmed DNL and INL, ENOB, model agreement, flow slack | see the specification | not built | `signoff/pending` |
 
-In that run the ramp took 28.5 to 33 minutes a corner (KLU, 5 ps step limit, 38,379 to 41,204 accepted
-steps), against 13 to 15 in the run of de9148b.
+In that run the ramp took 12 to 16 CPU-minutes a corner under the trapezoidal rule at 10 ps (17,419 to
+18,408 accepted steps, 7.8 to 8.2 million npn13G2-steps with 446 devices), against 28.5 to 33 under Gear at
+5 ps in the run of e308ebd. The bandwidth rose from 1.84 GHz at slow_cold when the comparator preamp pair
+went from Nx = 4 to Nx = 2. Fast_hot seed 12 gave no linearity figure, because its transition 63 never
+crossed within the sweep.
 
 ## Pins
 

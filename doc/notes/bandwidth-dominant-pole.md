@@ -40,4 +40,8 @@ for every npn13G2 whatever its Nx, so the simulated offsets do not change. On si
 area would show about 1.4 times the offset, which adds to the open offset budget of the design review's
 first finding on the first converter.
 
+In the clean-clone run of 1a5d628 the bandwidth bench's 16 outputs reached at least 2.571 GHz at slow_cold,
+2.572 at slow_hot, 2.974 at tt and 3.482 at fast_hot, and the comparator still resolved 1 mV in 273.9 ps at
+slow_cold, with setup and hold of 493 and 439 ps and 298.5 mW at tt as before.
+
 Status: closed for the schematic. The drawn core's wiring is still to come.

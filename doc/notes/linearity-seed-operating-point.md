@@ -18,5 +18,10 @@ sweep. On tt seed 1, whose DC sweep converges, the slow sweep's 63 transitions l
 DC sweep's, with the same DNL and INL to 0.0001 LSB. tt seed 3 then gave all 63 transitions, DNL 0.33 and
 INL 0.99 LSB before trim.
 
+In the clean-clone run of 1a5d628, where a second KLU try with 10 nS shunts comes before sparse LU, both
+dies found their operating point under that try and no run needed the slow sweep. tt seed 3's transitions
+then differed from the slow sweep's by +0.056 LSB at the low end to -0.058 LSB at the high end, a gain error
+of about 0.18 % from the larger shunts that the best-fit line removes; DNL and INL agreed within 0.003 LSB.
+
 Status: closed for the bias core's operating point. One run of that clean-clone run, fast_hot seed 12, gave
 no figure for another reason: its transition 63 never crossed within the sweep.

@@ -38,8 +38,9 @@ that served. Every deck runs one thread. At slow_hot one bandwidth point failed 
 worked on it for 14 minutes and failed too, where 10 nS found it in 29 s. The ring check's five operating
 points of their own across the range all failed at slow_hot under KLU with 3.3 nS, and sparse LU was still
 at the first of them (x = 2) when the bench's 20 minutes ran out. The check now sweeps out from mid-scale
-in quarter-LSB steps, which carried Newton across the whole range in under a minute; one-LSB steps lost
-the bias core partway down. Where no solver finds a DC sweep's first
+in quarter-LSB steps, each half in a deck of its own. At slow_hot that carried Newton across the whole
+range under KLU in under a minute, where one-LSB steps lost the bias core partway down. At slow_cold KLU
+lost the low half at x = 31.5 under both shunts, and sparse LU took it in about four minutes. Where no solver finds a DC sweep's first
 point, the linearity, folder and bandwidth sweeps start the die from a supply ramp instead (note on the
 mismatch seeds' operating point).
 

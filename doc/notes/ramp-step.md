@@ -16,7 +16,8 @@ On 2 ns runs of that deck a print step of 0.1 ps in place of 2 ps, from which ng
 ran through, as did an 8 ps limit, reltol 1e-4, or Gear at 5 ps; the 0.1 ps print step took the fewest
 steps. The ramp is now a command bench (`quafold/ramp.py`) that runs the deck as it stands and, where the
 run loses its step or its operating point, runs it again under Gear at 5 ps and reltol 1e-4, the settings
-of the first converter. The bench prints which settings served.
+of the first converter. The bench prints which settings served. In the clean-clone run of 1a5d628 all four
+corners ran under the first settings, in 17,419 to 18,408 steps and 735 to 936 CPU-seconds.
 
 Status: open. The start of the run is sensitive to the integration settings for a reason not found, and the
 second settings cost about twice the steps.
