@@ -60,24 +60,31 @@ def attempt(folder, name, text):
     return log, failure[0] if failure else None
 
 
-def run(name, text):
-    """Run one deck in the bench's own folder under each solver in turn until one finds every operating point;
-    any other ngspice error stops the bench. The bench's time limit is signoff's own."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def solver_tries(name, text):
+    """The deck under each solver in turn, its options placed just ahead of the control block."""
     if CONTROL not in text:
         raise SystemExit(f"{name}: the deck has no control block opening with {CONTROL!r}")
-    for number, (label, options) in enumerate(SOLVERS):
-        log, failure = attempt(folder, name, text.replace(CONTROL, f"{options}\n{CONTROL}", 1))
+    return [(label, text.replace(CONTROL, f"{options}\n{CONTROL}", 1)) for label, options in SOLVERS]
+
+
+def run(name, text, tries=None, retry=NO_OPERATING_POINT):
+    """Run one deck in the bench's own folder, trying each (label, deck) of `tries` in turn while the log
+    matches `retry`; by default the deck under each solver until one finds every operating point. Any other
+    ngspice error stops the bench. The bench's time limit is signoff's own."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    tries = tries or solver_tries(name, text)
+    for number, (label, variant) in enumerate(tries):
+        log, failure = attempt(folder, name, variant)
         if failure is None:
-            print(f"{name}: every operating point found under {label}")
+            print(f"{name}: ran under {label}")
             return log
-        lost = NO_OPERATING_POINT.search(log)
-        if number + 1 < len(SOLVERS) and lost:
+        if number + 1 < len(tries) and retry.search(log):
             (folder / f"{name}.log").rename(folder / f"{name}_{number}.log")
-            print(f"{name}: an operating point failed under {label} (log {name}_{number}.log); running again")
+            print(f"{name}: failed under {label} ({failure}; log {name}_{number}.log); running again")
             continue
-        raise (NoOperatingPoint if lost else SystemExit)(f"{folder / name}.sp: ngspice failed ({failure}); see {name}.log")
-    raise SystemExit(f"{name}: no solver was tried")
+        lost = NO_OPERATING_POINT.search(log)
+        raise (NoOperatingPoint if lost else SystemExit)(f"{folder / name}.sp: ngspice failed under {label} ({failure}); see {name}.log")
+    raise SystemExit(f"{name}: no deck was tried")
 
 
 def drawn(cell):

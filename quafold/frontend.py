@@ -72,11 +72,13 @@ wrdata {name}_high.txt {saved}
     except deck.NoOperatingPoint as failure:
         print(f"{name}: {failure}; sweeping again by a slow transient from a supply ramp")
         return slow_sweep(name, vectors, low, high, step)
-    down = read_wrdata(folder / f"{name}_low.txt", len(vectors))
-    up = read_wrdata(folder / f"{name}_high.txt", len(vectors))
-    x = np.concatenate([down[0][::-1], up[0][1:]])
-    columns = [np.concatenate([a[::-1], b[1:]]) for a, b in zip(down[1:], up[1:])]
-    return x, columns
+    table = stitch(read_wrdata(folder / f"{name}_low.txt", len(vectors)), read_wrdata(folder / f"{name}_high.txt", len(vectors)))
+    return table[0], table[1:]
+
+
+def stitch(down, up):
+    """Two wrdata tables swept out from one point, as one table in rising order with that point once."""
+    return [np.concatenate([a[::-1], b[1:]]) for a, b in zip(down, up)]
 
 
 # SLOW SWEEP

@@ -41,16 +41,8 @@ def main():
     assembled = deck.assemble(title, text).replace(str(ENCODER), str(hook))
     if str(hook) not in assembled:
         raise SystemExit("ramp: the top level no longer includes the encoder's hook")
-    for number, (label, settings) in enumerate(SETTINGS):
-        log, failure = deck.attempt(folder, "run", assembled.replace(FAST, settings))
-        if failure is None:
-            print(f"ramp: run under {label}")
-            break
-        if number + 1 < len(SETTINGS) and LOST_STEP.search(log):
-            (folder / "run.log").rename(folder / f"run_{number}.log")
-            print(f"ramp: the run under {label} stopped ({failure}; log run_{number}.log); running again")
-            continue
-        raise SystemExit(f"ramp: ngspice failed under {label} ({failure}); see run.log")
+    log = deck.run("run", assembled, tries=[(label, assembled.replace(FAST, settings)) for label, settings in SETTINGS],
+                   retry=LOST_STEP)
     power = re.findall(r"^analog_power_mw\s*=\s*(\S+)", log, re.M)
     if len(power) != 1:
         raise SystemExit("ramp: the run's log holds no analog_power_mw measure")

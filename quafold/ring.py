@@ -81,12 +81,11 @@ wrdata ring_{half}.txt {' '.join(saved)}
 .endc
 """
         deck.run(f"ring_{half}", deck.assemble(f"quafold ring: equations against the operating point, {half} half", body))
-    halves = [read_wrdata(folder / f"ring_{half}.txt", len(saved)) for half in ("low", "high")]
-    table = [np.concatenate([low[::-1], high[1:]]) for low, high in zip(*halves)]
+    table = frontend.stitch(*(read_wrdata(folder / f"ring_{half}.txt", len(saved)) for half in ("low", "high")))
     expected = round((HIGH - LOW) / STEP) + 1
     if len(table[0]) != expected or abs(table[0][0] - LOW) > 1e-6 or abs(table[0][-1] - HIGH) > 1e-6:
         raise SystemExit(f"ring: the sweeps gave {len(table[0])} points from x = {table[0][0]} to {table[0][-1]}, "
-                         f"not {expected} from {LOW} to {HIGH}; see ring.log")
+                         f"not {expected} from {LOW} to {HIGH}; see ring_low.log and ring_high.log")
     count = len(shapes)
     resistance = {shape: -1 / np.array(column) for shape, column in zip(shapes, table[1:1 + count])}
     measured = np.array(table[1 + count:33 + count]).T
