@@ -57,7 +57,8 @@ def attempt(folder, name, text):
     failure = FAILED.search(log) or NO_OPERATING_POINT.search(log)
     if done.returncode != 0 and not failure:
         return log, f"exit {done.returncode}"
-    return log, failure[0] if failure else None
+    # the match may begin with the line break before the message, which must not start a printed line
+    return log, failure[0].strip() if failure else None
 
 
 def solver_tries(name, text):

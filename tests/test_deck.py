@@ -15,6 +15,8 @@ text = open(sys.argv[-1]).read()
 title = text.splitlines()[0]
 solver = "klu" if ".options klu" in text else "sparse"
 if title == "no point under klu" and solver == "klu":
+    print("Note: Starting true gmin stepping")
+    print()
     print("Error: The operating point could not be simulated successfully.")
 elif title == "no point at all":
     print("AC operating point failed -")
@@ -131,3 +133,8 @@ def test_slow_sweep_without_its_table_fails(sweep_bench):
     script.write_text(f"#!{sys.executable}\nprint('done')\n")
     with pytest.raises(SystemExit):
         slow_sweep("sweep", ["v(a)"], -2.0, 66.0, 0.5)
+
+
+def test_retry_message_starts_no_line_with_the_error(ngspice, capsys):
+    deck.run("retry", body("no point under klu"))
+    assert not any(line.lstrip().startswith("Error") for line in capsys.readouterr().out.splitlines())
