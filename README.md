@@ -15,8 +15,8 @@ bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block
 
 ## Results
 
-Figures from the whole `signoff run` of commit 1a5d628 by `.ci/run` in a clean clone with an empty HOME on
-2026-12-20, which took 25.3 minutes and 155 CPU-minutes (user time) on 8 cores, within the budget of 200
+Figures from the whole `signoff run` of commit 2b88be5 by `.ci/run` in a clean clone with an empty HOME on
+2026-12-20, which took 24.6 minutes and 147 CPU-minutes (user time) on 8 cores, within the budget of 200
 CPU-minutes. The run of e308ebd on the same machine had taken 40.4 minutes and 279 CPU-minutes. Every
 block is on its schematic with estimated wire loads. Untrimmed linearity is taken at the comparators'
 inputs, 20 mismatch seeds a corner.
@@ -42,7 +42,7 @@ inputs, 20 mismatch seeds a corner.
 | comparator offset sigma, 19 comparators of a die | (stretch) | 3.5 to 5.2 mV | two dies at tt and two at slow_hot |
 | trimmed DNL and INL, ENOB, model agreement, flow slack | see the specification | not built | `signoff/pending` |
 
-In that run the ramp took 12 to 16 CPU-minutes a corner under the trapezoidal rule at 10 ps (17,419 to
+In that run the ramp took 11 to 15 CPU-minutes a corner under the trapezoidal rule at 10 ps (17,419 to
 18,408 accepted steps, 7.8 to 8.2 million npn13G2-steps with 446 devices), against 28.5 to 33 under Gear at
 5 ps in the run of e308ebd. The bandwidth rose from 1.84 GHz at slow_cold when the comparator preamp pair
 went from Nx = 4 to Nx = 2. Fast_hot seed 12 gave no linearity figure, because its transition 63 never
