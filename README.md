@@ -42,7 +42,7 @@ inputs, 20 mismatch seeds a corner.
 | comparator offset sigma, 19 comparators of a die | (stretch) | 3.5 to 5.2 mV | two dies at tt and two at slow_hot |
 | trimmed DNL and INL, ENOB, model agreement, flow slack | see the specification | not built | `signoff/pending` |
 
-In that run the ramp took 11 to 15 CPU-minutes a corner under the trapezoidal rule at 10 ps (17,419 to
+In that run the ramp took 11 to 14 CPU-minutes a corner under the trapezoidal rule at 10 ps (17,419 to
 18,408 accepted steps, 7.8 to 8.2 million npn13G2-steps with 446 devices), against 28.5 to 33 under Gear at
 5 ps in the run of e308ebd. The bandwidth rose from 1.84 GHz at slow_cold when the comparator preamp pair
 went from Nx = 4 to Nx = 2. Fast_hot seed 12 gave no linearity figure, because its transition 63 never
