@@ -180,5 +180,8 @@ print resolve_fall_ps resolve_rise_ps resolve_ps
 print tail_vsd_v min_latch_vce_v
 print load_on_v load_off_v load_max_v
 print clock_skew_ps
+
+* ANALYSIS TIME
+rusage time
 .endc
 .end

@@ -156,5 +156,8 @@ let offset_sigma_mv = sqrt(mean((offsets - offset_mean_mv)*(offsets - offset_mea
 let offset_worst_mv = vecmax(abs(offsets))
 print offsets
 print offset_mean_mv offset_sigma_mv offset_worst_mv
+
+* ANALYSIS TIME
+rusage time
 .endc
 .end

@@ -58,5 +58,8 @@ echo "loop_gain_db = $&dc_gain_db"
 echo "loop_phase_dc_deg = $&dc_phase_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* ANALYSIS TIME
+rusage time
 .endc
 .end

@@ -72,5 +72,8 @@ echo "outside_slow_us = $&outside_slow_us"
 echo "settle_fast_us = $&settle_fast_us"
 echo "settle_slow_us = $&settle_slow_us"
 echo "settle_us = $&settle_us"
+
+* ANALYSIS TIME
+rusage time
 .endc
 .end

@@ -152,5 +152,8 @@ foreach k 2 4 5 7
 end
 
 print setup_ps hold_ps
+
+* ANALYSIS TIME
+rusage time
 .endc
 .end

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -18,6 +19,18 @@ SOLVERS = [("KLU with 3.3 nS shunts", ".options klu rshunt=3e8"), ("KLU with 10 
 NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|operating point failed|Transient op failed")
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|timestep too small|"
                     r"could not be simulated|no such vector|Unable to open", re.M)
+# ngspice's notes on the way to an operating point. Newton directly or one pass of dynamic gmin stepping is
+# the design's rule; a deck that went further (true gmin or source stepping, a transient start) is counted.
+ANALYSIS = re.compile(r"^Doing analysis at TEMP", re.M)
+GMIN_PASS = re.compile(r"Note: Starting dynamic gmin stepping")
+BEYOND_GMIN = re.compile(r"Starting true gmin stepping|Starting source stepping|Transient op started")
+# operating points of every ngspice run of this process: analyses, one gmin pass, more, and failed tries
+TALLY = {"analyses": 0, "gmin": 0, "beyond": 0, "retried": 0}
+
+
+def operating_points(log):
+    """(analyses, passes of dynamic gmin stepping, steps past them) in an ngspice log."""
+    return len(ANALYSIS.findall(log)), len(GMIN_PASS.findall(log)), len(BEYOND_GMIN.findall(log))
 
 
 def environment_file(name):
@@ -54,6 +67,8 @@ def attempt(folder, name, text):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    for key, count in zip(("analyses", "gmin", "beyond"), operating_points(log)):
+        TALLY[key] += count
     failure = FAILED.search(log) or NO_OPERATING_POINT.search(log)
     if done.returncode != 0 and not failure:
         return log, f"exit {done.returncode}"
@@ -82,10 +97,24 @@ def run(name, text, tries=None, retry=NO_OPERATING_POINT):
         if number + 1 < len(tries) and retry.search(log):
             (folder / f"{name}.log").rename(folder / f"{name}_{number}.log")
             print(f"{name}: failed under {label} ({failure}; log {name}_{number}.log); running again")
+            TALLY["retried"] += 1
             continue
         lost = NO_OPERATING_POINT.search(log)
         raise (NoOperatingPoint if lost else SystemExit)(f"{folder / name}.sp: ngspice failed under {label} ({failure}); see {name}.log")
     raise SystemExit(f"{name}: no deck was tried")
+
+
+def report(cpu=True):
+    """The bench's effort: CPU seconds of this process and every ngspice it ran, unless the bench prints
+    its own, and how their operating points were found."""
+    if cpu:
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print("cpu_s = %.1f" % (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime))
+    print("analyses = %d" % TALLY["analyses"])
+    print("operating_points_gmin = %d" % TALLY["gmin"])
+    print("operating_points_beyond_gmin = %d" % TALLY["beyond"])
+    print("solver_retries = %d" % TALLY["retried"])
 
 
 def drawn(cell):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from quafold import frontend
+from quafold import deck, frontend
 from quafold.waves import zero_crossings
 
 THRESHOLDS = {"f0": [0, 16, 32, 48, 64], "f1": [4, 20, 36, 52], "f2": [8, 24, 40, 56], "f3": [12, 28, 44, 60],
@@ -62,4 +62,5 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()
+    deck.report()

@@ -51,4 +51,5 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()
+    deck.report(cpu=False)

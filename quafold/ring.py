@@ -110,4 +110,5 @@ wrdata ring_{half}.txt {' '.join(saved)}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()
+    deck.report()

@@ -1,0 +1,65 @@
+# Averaged front end without an operating point by rule
+
+We merged the held-back averaged converter (362d4dc) onto this converter's benches once more, with the
+self-heating rule and nodesets on the currentless states, and ran one deck at a time at single corners.
+The whole front end with its comparators still found no operating point by Newton or one pass of gmin
+stepping, so the merge did not land. These are the runs, all schematic, one thread each, KLU with 3.3 nS
+shunts unless named.
+
+## Setting used
+
+- `selft = 0` on every npn13G2 except the input followers and the bandgap core, which kept self-heating with
+  a nodeset on their thermal node.
+- Nodesets on the bias core's cascode sources (`c1`, `c2` at 1 V). Those alone took the bias block (with
+  its PTAT output and the strings' reference) from one gmin pass to direct Newton at fast_hot. The thermal
+  nodesets alone did not: the NaN of the first step came back until the cascodes had current.
+- On the trim DAC, nodesets on its rail (2 V) and cell drains (0.88 V) made both operating points of its
+  bench direct at tt and fast_hot. Both sides of each level shifter at half the rail did not help. At
+  slow_cold its second point (VDDL at 1.32 V) still fell into true gmin stepping.
+
+## What converged and what did not
+
+| Deck | Die, corner | How the operating point was found |
+|---|---|---|
+| converter up to the comparators' inputs (ring deck), with trim DACs | seed 1, tt | one gmin pass, 9.3 s |
+| folder sweep, same deck | nominal, fast_hot | one gmin pass for each half of the sweep, 32 s in all |
+| whole front end, comparators tracking, clock held | seed 1, tt | none: dynamic gmin, true gmin and source stepping failed |
+| the same | nominal, tt | none, as above, and none without the shunts; sparse LU with the shunts needed true gmin stepping (124 s) |
+| the same, comparators without slave latch and output pair | nominal, tt | none |
+| the same, comparator and clock tree self-heating on | nominal, tt | none |
+| the same, `itl1 = 1000` | nominal, tt | none |
+| stress transient, whole analog part | nominal, all four corners | none at t = 0 (source stepping completed at slow_cold only) |
+
+The front end of this converter as it stands, with the same self-heating setting, failed the same way at
+fast_hot. The blocks that differ between the decks that converge and those that do not are the comparators,
+the clock tree and the CML-to-CMOS converters, and the slave latches and output pairs are not the cause.
+Nodesets on the output pairs' tails and gates did not help either.
+
+## Self-heating rule on this converter
+
+A bench that swept the nominal die's 63 transitions with the setting above and again with every npn13G2
+self-heating, then removed a common offset and gain, gave 0.027 LSB at tt and 0.085 LSB at slow_hot against
+the plan's 0.05 LSB. The fine folding pairs here carry 0.5 mA a side on one Nx = 1 device, up to 1 mA when
+steered, about 0.6 to 1.2 mW an emitter, so by the rule they keep self-heating. In the averaged design the
+folding pairs (0.62 mW an emitter at fast_hot), the end stages' pairs (0.54), the coarse folders (0.63) and
+the clock receiver's followers (0.66) also sit above 0.5 mW, against 0.52 for the input followers. Neither
+the setting nor the bench has landed.
+
+## Preamp headroom at overrange
+
+A DC sweep of two followers and the stages at x = -4, 0 and 68 from x = -16 to 80 (ideal tail and string
+sinks) put the on-side preamp's VCE at 0.17 V at tt and 0.03 V at slow_hot at the far overrange point, and
+0.20 and 0.03 V for an ordinary stage, so the end stage is not the only one below 0.35 V. A fully steered
+preamp's base rises with the input by up to 0.38 V at x = 80 while its collector falls by the shared 1.13 V
+plus 0.39 V on its own load. A smaller shared drop lifts the off devices, already at 1.72 V at slow_cold,
+by the same amount, and smaller loads halve the preamp's gain. The fix is a limit on the preamp's swing or
+on the overdrive it sees, a change of the architecture rather than of the drops.
+
+## Next
+
+- Find the state that stops Newton in the comparator and clock tree decks: the first iteration's largest
+  residuals in a front end with one comparator, then with the clock tree.
+- Bring the fine folding pairs under the self-heating rule and measure the shift again.
+- Limit the preamps' swing before the stress bench can read overrange VCE.
+
+Status: open.
