@@ -17,9 +17,6 @@ xr2 e VSS VSS rppd w=1u l=27u
 * up to 2.4 V, above the npn13G2's 1.6 V limit.
 xmc1 x vcasc c1 VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmc2 pg vcasc c2 VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* Newton starts the cascodes off, with no current in the core, and finds no direct way out of that
-* state; their sources start at their level (1.00 to 1.02 V at every corner).
-.nodeset v(c1)=1 v(c2)=1
 
 * CORE MIRROR
 * l=2u for output resistance at x, about 50 dB of loop gain

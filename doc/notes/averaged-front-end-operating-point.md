@@ -13,6 +13,9 @@ shunts unless named.
 - Nodesets on the bias core's cascode sources (`c1`, `c2` at 1 V). Those alone took the bias block (with
   its PTAT output and the strings' reference) from one gmin pass to direct Newton at fast_hot. The thermal
   nodesets alone did not: the NaN of the first step came back until the cascodes had current.
+- The same two nodesets on this converter's bias block, whose core is the same, sent the ramp's operating
+  point at tt past true gmin and source stepping, and every AC point of the bandwidth bench at tt through
+  all three solvers, in the clean-clone run of commit 0a09f49, which was stopped. They were taken out again.
 - On the trim DAC, nodesets on its rail (2 V) and cell drains (0.88 V) made both operating points of its
   bench direct at tt and fast_hot. Both sides of each level shifter at half the rail did not help. At
   slow_cold its second point (VDDL at 1.32 V) still fell into true gmin stepping.
