@@ -197,3 +197,87 @@ history, and the rows below say what the converter as it stands has.
        where that run loses its step. It prints its CPU time, steps, npn13G2 count and npn13G2-steps at
        every corner.
      - ``ramp`` bench: ``cpu_s``, ``accepted_steps``, ``npn13g2_devices`` and ``npn_steps_million``
+
+Review of the held-back averaged converter
+------------------------------------------
+
+The U rows come from the averaged converter that was built and held back, from its notes and runs and
+from the clean-clone run of the first converter. V2 and V5 come from the review of the revised plan. The
+averaged converter is not in the converter yet, so most fixes stand open, and the rows say what the
+converter as it stands has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At fast_hot the averaged front end found its operating point for 3 of 20 dies through the whole
+       shunt ladder; the kit's self-heating gives NaN in Newton's first step, and states without current
+       do the rest.
+     - critical
+     - Open. Every bench now prints how its operating points were found. With the self-heating rule and
+       mid-scale nodesets on the averaged design, the whole front end was direct at tt on the nominal die
+       but not at fast_hot, slow_cold or on mismatch dies.
+     - ``analyses``, ``operating_points_gmin``, ``operating_points_beyond_gmin`` and ``solver_retries``
+       of every bench; part ``operating_point_rule`` pending
+   * - U2
+     - The held-back linearity bench kept each die's tester sweep under ``build/tester`` and other runs
+       read it.
+     - major
+     - The converter as it stands sweeps its die once a run and reads no other run's file.
+     - ``linearity`` bench's code
+   * - U3
+     - The linearity sweeps stop at the comparators' inputs, so the comparators' own offsets are in no
+       figure.
+     - critical
+     - Open. The deck with the comparators tracking has no operating point under the rule.
+     - part ``thresholds_at_comparators`` pending
+   * - U4
+     - At slow_hot the averaged schematic reached 1.65 GHz and its drawn core 1.33 GHz, the comparator
+       inputs making the dominant pole.
+     - critical
+     - Open. The comparator input pair at Nx = 2 lifted the converter as it stands to 2.57 GHz on the
+       schematic.
+     - ``bandwidth`` bench; rows ``bandwidth`` and ``core_bandwidth`` pending
+   * - U5
+     - In the averaged converter a unit of the end stage at x = -4 reached 0.13 V of VCE at slow_hot.
+     - major
+     - Open. A DC check found every fully steered averaged preamp below 0.35 V at the far overrange
+       points, a conflict of its swing with its drops.
+     - ``stress`` bench; part ``overrange_headroom`` pending
+   * - U6
+     - The ramp took 65 % of a 156 CPU-minute run and the averaged design's spec check 66 minutes on 8
+       busy cores.
+     - major
+     - Every bench prints its CPU seconds: command benches their own and their ngspice runs' time, plain
+       decks ngspice's analysis time.
+     - ``cpu_s`` of every bench; ``.ci/run`` user time in the README
+   * - U7
+     - 23 of 80 averaged linearity runs gave no figure.
+     - major
+     - Open with U1. A run that finds no operating point fails and names its log.
+     - ``linearity`` bench, 80 runs
+   * - U8
+     - A follower ahead of each comparator input adds its own Vbe offset and reached 1.48 to 1.55 V of VCE
+       at fast_hot.
+     - major
+     - No follower is in the converter.
+     - ``stress`` bench: row ``npn_vce``
+   * - V2
+     - The CPU budget did not add up: 18 million npn13G2-steps a corner is 34 CPU-minutes, 135 for four
+       ramps.
+     - critical
+     - The ramp prints its npn13G2-steps (7.8 to 8.2 million a corner in the converter as it stands),
+       and every bench its CPU seconds.
+     - ``ramp`` bench: ``npn_steps_million``; ``cpu_s`` of every bench
+   * - V5
+     - At x = -16 an input follower without its collector drop reaches 1.695 V of VCE at slow_cold.
+     - minor
+     - The followers' 30 ohm collector resistor; a DC check outside signoff of the followers at x = -16 and 80 gave 0.53
+       to 1.40 V at every corner.
+     - part ``overrange_headroom`` pending

@@ -38,6 +38,33 @@ fast_hot. The blocks that differ between the decks that converge and those that 
 the clock tree and the CML-to-CMOS converters, and the slave latches and output pairs are not the cause.
 Nodesets on the output pairs' tails and gates did not help either.
 
+## What Newton needs
+
+We then set nodes to their solved values in groups, on the averaged design at tt, nominal die, and
+dropped one group at a time while Newton stayed direct.
+
+- The ring deck with every node set to its solved value was direct in 1.9 s. Kept together, the string
+  taps, the fold tails, the preamp outputs (PA, PB) with the dummy's, the OU coarse folder and two trim
+  DACs were enough; the bias block, the stages' emitters and the trim DACs' switches were not needed.
+- Direct Newton from zero on one comparator with ideal inputs and bias converged in 6 ms, to a slave latch
+  at its metastable balance (SP = SN). Gmin stepping ends there too, so a deck that needs gmin stepping
+  with comparators in it loses its held slaves, and its later points have no state to continue from. One
+  comparator on the ring deck was enough to make dynamic gmin stepping fail.
+- The whole front end with every node at its solved value and each slave set to hold a one was direct in
+  11.8 s. Dropping groups from that set showed that the masters' nodes (PP, PN, MP, MN, EPRE, ETR, EML, ECA),
+  which follow each comparator's input, and the fine preamps' outputs must start near their levels. The
+  slaves, output pairs, clock tree, bias, trim DACs and stage internals were served by rough levels.
+
+From this, levels below VCC were written into the blocks as nodesets: the slaves holding a one, the output
+pairs and the clock tree with CLKP low in the comparator, clock buffer and coarse folder cells, and at the
+top the ring nodes, taps, preamp outputs and each master at its mid-scale state (C1 to C15 and K high, C0
+and Z balanced, OU low), all as VCC minus the drop seen at tt. With them the whole front end found its
+operating point by direct Newton at tt on the nominal die in 33 s, against none at all before. The same
+levels failed at fast_hot (true gmin stepping, 182 s) and slow_cold, and on mismatch dies 1 and 7 at tt Newton fell into gmin stepping (those two runs were
+stopped before it ended), so they are not yet a design that holds. The drops below VCC that include a Vbe move by about 0.1 V
+between the corners, and the nodesets can read the supply but not the temperature. These nodesets stay
+out of the converter until they hold at every corner and die.
+
 ## Self-heating rule on this converter
 
 A bench that swept the nominal die's 63 transitions with the setting above and again with every npn13G2
@@ -57,6 +84,15 @@ preamp's base rises with the input by up to 0.38 V at x = 80 while its collector
 plus 0.39 V on its own load. A smaller shared drop lifts the off devices, already at 1.72 V at slow_cold,
 by the same amount, and smaller loads halve the preamp's gain. The fix is a limit on the preamp's swing or
 on the overdrive it sees, a change of the architecture rather than of the drops.
+
+## Drawn core with selft = 0
+
+signoff's extraction of the drawn core, with ` selft=0` appended to every npn13g2 line and named by the
+core's `extracted` key, passed drc, lvs and pex (454 devices, 3220 fF of wiring), and the benches' netlist
+carried the setting on all 234 devices. The extraction also holds the 54 dummy units of the layout with
+all four terminals on VSS. One such device alone stops ngspice: with `selft = 0` direct Newton never
+converges, and with self-heating even the transient start fails. LVS drops them, so the netlist for the
+benches leaves them out.
 
 ## Next
 
