@@ -2,7 +2,6 @@
 its own crossing, with the comparators as load. The lowest -3 dB frequency is the figure."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np

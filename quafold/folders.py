@@ -1,8 +1,6 @@
 """Folder check: each folder changes sign at its own thresholds, swings symmetrically about zero,
 and the flags hold beyond both ends of the range."""
 
-import sys
-
 import numpy as np
 
 from quafold import deck, frontend

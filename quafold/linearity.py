@@ -1,7 +1,5 @@
 """Linearity bench: DC threshold sweep of the ring outputs at the comparators' inputs, 63 transitions, DNL and INL."""
 
-import sys
-
 from quafold import deck, frontend
 from quafold.transitions import fine_transitions, linearity
 

@@ -3,7 +3,6 @@ header and cells, then its codes."""
 
 import os
 import re
-import sys
 from pathlib import Path
 
 from quafold import deck, ramp_codes

@@ -9,7 +9,6 @@ section 4.E of the SiGe HBT paper, whose differential outputs lose the base-curr
 
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np

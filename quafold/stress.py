@@ -2,7 +2,6 @@
 sg13_lv terminal's settled level at both input extremes and in both clock phases."""
 
 import re
-import sys
 
 from quafold import deck, netlist
 from quafold.frontend import GATE, LSB, OUTPUTS, TOPS
