@@ -65,6 +65,12 @@ stopped before it ended), so they are not yet a design that holds. The drops bel
 between the corners, and the nodesets can read the supply but not the temperature. These nodesets stay
 out of the converter until they hold at every corner and die.
 
+Against the fast_hot solution, the levels one Vbe below a resistive level sat 70 to 110 mV low, as the
+corner's Vbe moves. Shifting those nodesets by 80 mV at fast_hot and by -70 mV at slow_cold did not make
+either corner direct (true gmin stepping at fast_hot, no operating point at slow_cold). The ring deck alone,
+with the same levels, still needs one gmin pass at fast_hot and fails at slow_cold and slow_hot, so the
+ring's own levels must hold at every corner before the comparators can be added.
+
 ## Self-heating rule on this converter
 
 A bench that swept the nominal die's 63 transitions with the setting above and again with every npn13G2
@@ -96,8 +102,9 @@ benches leaves them out.
 
 ## Next
 
-- Find the state that stops Newton in the comparator and clock tree decks: the first iteration's largest
-  residuals in a front end with one comparator, then with the clock tree.
+- Make the ring deck direct at every corner first: its levels as functions of the supply and the corner's
+  Vbe, and the input followers' thermal nodes at their rise (6.7 K at slow_hot).
+- Then the comparators' levels, with the slaves holding a one, the same way.
 - Bring the fine folding pairs under the self-heating rule and measure the shift again.
 - Limit the preamps' swing before the stress bench can read overrange VCE.
 
