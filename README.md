@@ -15,12 +15,11 @@ bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block
 
 ## Results
 
-Figures from the whole `signoff run` of commit 6951a88 by `.ci/run` in a clean clone with an empty HOME on
-2026-12-20, which took 36.6 minutes and 198.6 CPU-minutes (user time) on 8 cores, within the budget of 400
-CPU-minutes of user time there. Single-deck trials of ours shared the machine for part of that run. The
-design is that of commit 2b88be5, whose run had taken 24.6 minutes and 147 CPU-minutes, and gave the same
-figures. Every block is on its schematic with estimated wire loads. Untrimmed linearity is taken at the
-comparators' inputs, 20 mismatch seeds a corner.
+Figures from the whole `signoff run` of commit bf80122 by `.ci/run` in a clean clone with an empty HOME on
+2026-12-21, which took 32.2 minutes and 193.4 CPU-minutes (user time) on 8 cores, within the budget of 400
+CPU-minutes of user time there. The design is that of commit 2b88be5, whose run had taken 24.6 minutes and
+147 CPU-minutes and gave the same figures. Every block is on its schematic with estimated wire loads.
+Untrimmed linearity is taken at the comparators' inputs, 20 mismatch seeds a corner.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -43,7 +42,7 @@ comparators' inputs, 20 mismatch seeds a corner.
 | comparator offset sigma, 19 comparators of a die | (stretch) | 3.5 to 5.2 mV | two dies at tt and two at slow_hot |
 | trimmed DNL and INL, ENOB, model agreement, flow slack | see the specification | not built | `signoff/pending` |
 
-In that run the ramp took 17 to 22 CPU-minutes a corner under the trapezoidal rule at 10 ps (17,419 to
+In that run the ramp took 14 to 19 CPU-minutes a corner under the trapezoidal rule at 10 ps (17,419 to
 18,408 accepted steps, 7.8 to 8.2 million npn13G2-steps with 446 devices). Fast_hot seed 12 gave no
 linearity figure, because its transition 63 never crossed within the sweep.
 
@@ -56,15 +55,15 @@ not met yet (part `operating_point_rule` in `signoff/pending`). In the run above
 
 | Bench | Analyses | Beyond one gmin pass | Solver retries | CPU seconds |
 |---|---|---|---|---|
-| ramp | 1 a corner | 1 a corner | 0 | 1,029 to 1,346 |
-| bandwidth | 18 to 26 a corner | 16 to 40 | 0 to 8 | 527 to 922 |
-| ring | 2 to 4 a corner | 2, 16 at slow_cold | 0, 2 at slow_cold | 70 to 523 |
-| stress | 1 a corner | 1 a corner | 0 | 148 to 166 |
-| folders | 2 a corner | 0, 4 at slow_cold | 0 | 13 to 48 |
-| linearity, seed 1 | 2 a corner | 0 at tt and slow_hot, 2 or 3 elsewhere | 0 | 9 to 32 |
-| comparator, timing, comparator offset | 1 a run | 1 a run | none | 29 to 478 |
-| startup | 1 a corner | 0 | none | 62 to 67 |
-| loop | 3 a corner | 0, 3 at slow_cold | none | 0.2 to 1.4 |
+| ramp | 1 a corner | 1 a corner | 0 | 866 to 1,158 |
+| bandwidth | 18 to 26 a corner | 16 to 40 | 0 to 8 | 527 to 885 |
+| ring | 2 to 4 a corner | 2, 16 at slow_cold | 0, 2 at slow_cold | 67 to 479 |
+| stress | 1 a corner | 1 a corner | 0 | 146 to 165 |
+| folders | 2 a corner | 0, 4 at slow_cold | 0 | 12 to 45 |
+| linearity, seed 1 | 2 a corner | 0 at tt and slow_hot, 2 or 3 elsewhere | 0 | 8 to 138 a run, all seeds |
+| comparator, timing, comparator offset | 1 a run | 1 a run | none | 19 to 404 |
+| startup | 1 a corner | 0 | none | 52 to 55 |
+| loop | 3 a corner | 0, 3 at slow_cold | none | 0.2 to 0.9 |
 
 Every deck that holds the comparators goes past one pass of gmin stepping at every corner. The note on the
 averaged front end without an operating point by rule gives the cause (gmin stepping leaves every held
