@@ -61,9 +61,30 @@ stepping failed too. The masters' nodesets written as one balanced level in the 
 each master's mid-scale state, gave true gmin stepping at fast_hot and slow_hot and did not help at
 slow_cold. The bandgap core's self-heating off as well changed nothing at fast_hot and slow_hot.
 
+## Where the comparators fold with the real bias
+
+With the real bias block at slow_cold the fold sits at 2.9e-5 S, and a run with shunts of that size on
+every node (rshunt = 33 kohm) shows the state just above it:
+
+- NB is at 0.03 V, so no tail carries current yet and the clock is not switched (CKP and CKN 1.09 and 1.10 V).
+- Gmin on the internal nodes of the devices at EML feeds the master latch pairs up to 169 uA, so the masters
+  latch at 0.15 to 0.28 V against preamp outputs of only about 15 mV, several of them the wrong way. When
+  the bias comes up, those masters must flip, and that is the fold.
+- Without the master latch pairs the slaves fold instead (3.8e-5 S). Without both latch pairs the deck
+  passes in one gmin pass.
+- Without the 3 uA trickle sinks nothing changes. A follower that holds EML 0.5 V below VCC, so that the
+  master latch stays off while it tracks, left the track gain as it was, moved the fold to 5.3e-5 S and
+  cost 1.9 mA in all, so it was not kept.
+
+At fast_hot the first gmin step (1e-3 S) already fails in most variants tried, with or without the latch
+pairs and the nodesets, even with the comparators cut down to their preamps. The deck without comparators
+passes it, and the ring with the clock tree only at the fourth try, so the preamps' load on the ring is
+enough to tip that start.
+
 ## Next
 
-- A master latch whose loop gain stays below one while it tracks, however gmin stepping loads it, or
-  nodesets that put every master on its own side from the input.
+- Latches that cannot regenerate while NB is off, or a bias that is up early on the gmin path, because
+  every held or tracking latch picks its side from gmin's currents before the tails conduct.
+- The start of gmin stepping at fast_hot, where the ring deck itself is marginal.
 - The followers under the self-heating rule with `selft = 0`, and the `self_heating_shift` row that shows
   whether that is harmless once the common offset and gain are removed.
