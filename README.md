@@ -18,7 +18,10 @@ bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block
 Figures from the whole `signoff run` of commit bf80122 by `.ci/run` in a clean clone with an empty HOME on
 2026-12-21, which took 32.2 minutes and 193.4 CPU-minutes (user time) on 8 cores, within the budget of 400
 CPU-minutes of user time there. The design is that of commit 2b88be5, whose run had taken 24.6 minutes and
-147 CPU-minutes and gave the same figures. Every block is on its schematic with estimated wire loads.
+147 CPU-minutes and gave the same figures. The last whole runs, of commits 9fc58fc and 56536b9, changed only
+notes; they took 35.0 and 29.6 minutes (187.8 and 181.9 CPU-minutes), the figures of 56536b9's report match
+the table below, and 9fc58fc printed the same open rows. Every block is on its schematic with estimated wire
+loads.
 Untrimmed linearity is taken at the comparators' inputs, 20 mismatch seeds a corner.
 
 | Row | Limit | Result | Where |

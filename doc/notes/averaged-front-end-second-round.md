@@ -49,7 +49,7 @@ the point is found only by true gmin stepping (tt, slow_hot), source stepping (s
 | trickle resistors of the slave halved or doubled | fold at 3.2e-5 and 3.3e-5 S |
 
 Just above the fold every master's output is inverted against its preamp, so the masters sit on their
-unstable middle branch, and that branch ends as the ring's outputs grow back from the shunts' load. The
+unstable middle branch. The next section gives why they got there. The
 clock tree alone, one comparator with the clock tree, and the 19 comparators with ideal inputs are each
 direct. The clock tree with the 19 comparators and the masters' mid-scale nodesets is direct in 2.4 s and
 leaves every slave holding a one. Without those nodesets dynamic gmin stepping fails at its first step.

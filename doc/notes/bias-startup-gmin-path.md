@@ -35,7 +35,8 @@ single copy of xmss, its gate on k, lifts su. Below about 7 uA in xmsn, at vbg 0
 corners, k sits at VCC, xmsd pulls su low and xminj lifts x as before. Gmin stepping pulls vbg and su
 towards a running start-up and can pull k the wrong way only above about 1e-5 S. It costs 17 to 25 uA.
 With nodesets that hold within 80 mV at every corner (vbg 1.04 V, x 2.12 V, the cascode sources 1.0 V)
-the bias block alone was direct at every corner, with or without the core's self-heating, and the loop
+the averaged converter's bias block alone was direct at every corner, with or without the core's
+self-heating. On this converter's block the loop
 bench's phase margin fell from 94.8 to 95.5 degrees to 91.2 to 91.5, because xmss's gate no longer loaded
 pg. The start-up bench settled at every corner.
 
@@ -50,7 +51,7 @@ clean-clone run of commit 42ee368 that was stopped after 15 minutes, when the ra
 | folders, slow_cold | 4 | 0 |
 | ring, slow_cold | 16, 2 solver retries | 6, no retry |
 | ring, tt | 2 | 2 |
-| bandwidth, tt and slow_cold | 16 to 40 a corner | 16 and 19 |
+| bandwidth, tt and slow_cold | 16 to 40 a corner, 0 to 8 solver retries | 16 and 19, 1 retry at slow_cold |
 | ramp, tt | 1 | 1 |
 | ramp, fast_hot and slow_hot | 1 | no point: true gmin, source stepping and the transient start failed |
 | stress, fast_hot | 1 | no point under any solver |
