@@ -1,4 +1,4 @@
-quafold ramp: 128 samples, -33 to +33 LSB at 1 GS/s, encoder in d_cosim
+quafold ramp: 128 samples over the full scale, x = 0 to 64 at 1 GS/s, encoder in d_cosim
 .include ../spice/quafold.sp
 
 .param cm={vdd-0.4}
@@ -11,11 +11,12 @@ VCC vcc 0 {vdd}
 VDDL vddl 0 {vddl}
 
 * INPUT
-* both sides through 50 ohm; the ramp runs from x = -1 to x = 65
+* both sides through 50 ohm; x runs from exactly 0 to 64 between t0 and t0 + tramp, so the samples on the
+* CLKP edges at 0.5 ns + k fall at x = 0.25, 0.75, ... 63.75, two a code at its quarter points
 * The operating point is found at mid-scale, where it converges at every corner, and the input then
-* moves to x = -1 in the first nanosecond, long before reset ends and the first sample counts.
-VINP inp_src 0 PWL(0 {cm} 1n {cm-33*lsb/2} {t0} {cm-33*lsb/2} {t0+tramp} {cm+33*lsb/2} {t0+tramp+20n} {cm+33*lsb/2})
-VINN inn_src 0 PWL(0 {cm} 1n {cm+33*lsb/2} {t0} {cm+33*lsb/2} {t0+tramp} {cm-33*lsb/2} {t0+tramp+20n} {cm-33*lsb/2})
+* moves to x = 0 in the first nanosecond, long before reset ends and the first sample counts.
+VINP inp_src 0 PWL(0 {cm} 1n {cm-32*lsb/2} {t0} {cm-32*lsb/2} {t0+tramp} {cm+32*lsb/2} {t0+tramp+20n} {cm+32*lsb/2})
+VINN inn_src 0 PWL(0 {cm} 1n {cm+32*lsb/2} {t0} {cm+32*lsb/2} {t0+tramp} {cm-32*lsb/2} {t0+tramp+20n} {cm-32*lsb/2})
 RINP inp_src inp 50
 RINN inn_src inn 50
 
@@ -54,13 +55,16 @@ CDCLK dclk 0 10f
 
 .meas tran ivcc avg i(VCC) from=6n to=134n
 .meas tran analog_power_mw param='-ivcc*vdd*1000'
+* only the samples taken while the ramp runs are counted
+.meas tran ramp_begin param='t0'
+.meas tran ramp_end param='t0+tramp'
 
 .control
 * one thread a run; ngspice would start two
 set num_threads=1
-save i(vcc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)
+save i(vcc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n) v(clkp) v(clkn)
 run
-wrdata ramp_out.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n)
+wrdata ramp_out.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(unr) v(dclk) v(rst_n) v(clkp)-v(clkn)
 rusage time
 rusage accept
 * batch mode would run the netlist's analysis again after this block

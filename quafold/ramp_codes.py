@@ -11,7 +11,8 @@ from quafold import netlist
 from quafold.waves import read_wrdata, rising_crossings
 
 BITS = ["d0", "d1", "d2", "d3", "d4", "d5", "ovr", "unr"]
-LATENCY_CYCLES = 5
+# DCLK rises after the one that captures a sample's comparator outputs, up to the one that puts its word on D
+PRESENT_AFTER_CAPTURE = 4
 SETTLE_BEFORE_EDGE = 100e-12
 RAMP_SAMPLES = 128
 
@@ -24,12 +25,26 @@ def gray_to_binary(gray):
     return code
 
 
-def sample_words(time, dclk, bits, vddl, reset_release):
-    """One word per DCLK rising edge, read just before the edge, once the pipeline holds no reset word."""
+def ramp_words(time, clock, dclk, bits, vddl, reset_release, begin, end):
+    """The word of each sample taken on a rising clock edge between begin and end. The first DCLK rise after
+    the sample captures its comparator outputs; the word is read just before the rise that follows the one
+    presenting it. A word with a bit near mid-rail is unreadable (None)."""
+    samples = rising_crossings(time, clock, 0.0)
+    samples = samples[(samples > begin) & (samples < end)]
+    if len(samples) != RAMP_SAMPLES:
+        raise SystemExit(f"ramp_codes: {len(samples)} clock edges while the ramp runs, not {RAMP_SAMPLES}")
+    if samples[0] <= reset_release:
+        raise SystemExit("ramp_codes: the first sample is taken before RST_N rises")
     edges = rising_crossings(time, dclk, vddl / 2)
     edges = edges[edges > reset_release]
+    captures = np.searchsorted(edges, samples, side="right")
+    if captures[-1] >= len(edges) or np.any(np.diff(captures) != 1) or np.any(edges[captures] > samples + np.median(np.diff(samples))):
+        raise SystemExit("ramp_codes: DCLK does not rise once between each pair of samples")
+    reads = captures + PRESENT_AFTER_CAPTURE + 1
+    if reads[-1] >= len(edges):
+        raise SystemExit(f"ramp_codes: the run ends before the last sample's word, {PRESENT_AFTER_CAPTURE} DCLK rises after its capture")
     words = []
-    for edge in edges[LATENCY_CYCLES + 1:]:
+    for edge in edges[reads]:
         levels = [np.interp(edge - SETTLE_BEFORE_EDGE, time, bit) for bit in bits]
         if any(abs(level - vddl / 2) < 0.3 * vddl for level in levels):
             words.append(None)
@@ -77,20 +92,33 @@ def npn_devices(folder):
     return count
 
 
+def ramp_window(log):
+    """Start and end of the ramp, from the deck's measures in the run's log."""
+    found = {}
+    for name in ("ramp_begin", "ramp_end"):
+        values = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if len(values) != 1:
+            raise SystemExit(f"ramp_codes: the run's log holds no single {name} measure")
+        found[name] = float(values[0])
+    if not found["ramp_begin"] < found["ramp_end"]:
+        raise SystemExit("ramp_codes: the ramp ends before it begins")
+    return found["ramp_begin"], found["ramp_end"]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
-    table = read_wrdata(folder / "ramp_out.txt", len(BITS) + 2)
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
+    table = read_wrdata(folder / "ramp_out.txt", len(BITS) + 3)
     time, columns = table[0], table[1:]
-    bits, dclk, reset = columns[:8], columns[8], columns[9]
+    bits, dclk, reset, clock = columns[:8], columns[8], columns[9], columns[10]
     released = rising_crossings(time, reset, vddl / 2)
     if len(released) == 0:
         raise SystemExit("ramp_codes: RST_N never rose")
-    words = sample_words(time, dclk, bits, vddl, released[0])
-    if len(words) < RAMP_SAMPLES:
-        raise SystemExit(f"ramp_codes: only {len(words)} words after reset, the ramp has {RAMP_SAMPLES}")
+    begin, end = ramp_window(log)
+    words = ramp_words(time, clock, dclk, bits, vddl, released[0], begin, end)
     missing, sparkle = count_errors(words)
-    seconds, steps = effort((folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else "")
+    seconds, steps = effort(log)
     print("cpu_s = %.1f" % seconds)
     print("accepted_steps = %d" % steps)
     devices = npn_devices(folder)
@@ -98,6 +126,8 @@ def main():
     print("npn_steps_million = %.2f" % (steps * devices / 1e6))
     print("words = %d" % len(words))
     print("codes read: " + " ".join("x" if word is None else str(word) for word in words))
+    absent = sorted(set(range(64)) - set(word for word in words if word is not None))
+    print("codes never given: " + (" ".join(map(str, absent)) if absent else "none"))
     print("missing_codes = %d" % missing)
     print("sparkle_codes = %d" % sparkle)
     print("code_errors = %d" % (missing + sparkle))

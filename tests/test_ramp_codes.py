@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from quafold.ramp_codes import count_errors, gray_to_binary, sample_words
+from quafold.ramp_codes import count_errors, gray_to_binary, ramp_window, ramp_words
 from quafold.waves import read_wrdata, rising_crossings, zero_crossings
 
 
@@ -45,16 +45,67 @@ def test_zero_crossings_sign():
     assert np.allclose(where, [0.25]) and list(slope) == [-1]
 
 
-def test_sample_words_reads_before_each_edge():
-    vddl, step = 1.2, 1e-12
-    time = np.arange(0, 20e-9, step)
-    dclk = np.where((time % 1e-9) > 0.5e-9, vddl, 0.0)
-    # the word changes 125 ps after each rising edge and counts 0, 1, 2, ... in Gray
-    count = np.floor((time - 0.625e-9) / 1e-9).clip(0)
-    gray = count.astype(int) ^ (count.astype(int) >> 1)
+def converter_waves(samples=128, first=6, lag=0.8e-9, latency=4, stop=142e-9, code=lambda k: (k + 7) % 64):
+    """A clock sampling on rising edges at 0.5 ns + k, a DCLK rising lag after each, and D giving code(k)
+    from the DCLK rise latency after the one that captures sample k."""
+    vddl, period = 1.2, 1e-9
+    time = np.arange(0, stop, 1e-12)
+    phase = (time - 0.5e-9) % period
+    clock = np.where(phase < period / 2, 0.2, -0.2)
+    dclk = np.where(((time - 0.5e-9 - lag) % period) < period / 2, vddl, 0.0)
+    # sample k is taken at 0.5 ns + k ns and presented 125 ps after DCLK rise k + latency
+    shown = np.floor((time - 0.5e-9 - lag - 125e-12) / period) - latency
+    index = shown.astype(int)
+    codes = np.array([code(k) if k >= 0 else 0 for k in range(-latency - 2, int(stop / period) + 2)])
+    value = codes[index + latency + 2]
+    gray = value ^ (value >> 1)
     bits = [np.where((gray >> n) & 1, vddl, 0.0) for n in range(6)] + [np.zeros_like(time)] * 2
-    words = sample_words(time, dclk, bits, vddl, 0.0)
-    assert words == list(range(5, 5 + len(words)))
+    begin, end = first * period, (first + samples) * period
+    return time, clock, dclk, bits, vddl, begin, end
+
+
+def test_ramp_words_pairs_each_sample_with_its_word():
+    time, clock, dclk, bits, vddl, begin, end = converter_waves()
+    words = ramp_words(time, clock, dclk, bits, vddl, 2e-9, begin, end)
+    assert words == [(k + 7) % 64 for k in range(6, 134)]
+
+
+def test_ramp_words_follow_the_capture_not_a_fixed_count():
+    # DCLK rising 0.3 ns after the sample in place of 0.8 ns moves no word
+    time, clock, dclk, bits, vddl, begin, end = converter_waves(lag=0.3e-9)
+    assert ramp_words(time, clock, dclk, bits, vddl, 2e-9, begin, end) == [(k + 7) % 64 for k in range(6, 134)]
+
+
+def test_ramp_words_count_only_the_ramp():
+    # codes outside the window never enter: a window of 128 ns starting at 10 ns reads samples 10 to 137
+    time, clock, dclk, bits, vddl, _, _ = converter_waves(stop=146e-9)
+    words = ramp_words(time, clock, dclk, bits, vddl, 2e-9, 10e-9, 138e-9)
+    assert words[0] == 17 % 64 and len(words) == 128
+
+
+def test_ramp_words_fail_on_a_short_run_or_window():
+    time, clock, dclk, bits, vddl, begin, end = converter_waves(stop=137e-9)
+    with pytest.raises(SystemExit):
+        ramp_words(time, clock, dclk, bits, vddl, 2e-9, begin, end)
+    time, clock, dclk, bits, vddl, begin, end = converter_waves()
+    with pytest.raises(SystemExit):
+        ramp_words(time, clock, dclk, bits, vddl, 2e-9, begin, end - 1e-9)
+
+
+def test_ramp_words_fail_without_dclk_or_before_reset():
+    time, clock, dclk, bits, vddl, begin, end = converter_waves()
+    with pytest.raises(SystemExit):
+        ramp_words(time, clock, np.zeros_like(dclk), bits, vddl, 2e-9, begin, end)
+    with pytest.raises(SystemExit):
+        ramp_words(time, clock, dclk, bits, vddl, 7e-9, begin, end)
+
+
+def test_ramp_window_from_the_measures():
+    assert ramp_window("ramp_begin = 6.000000e-09\nramp_end = 1.340000e-07\n") == (6e-9, 134e-9)
+    with pytest.raises(SystemExit):
+        ramp_window("ramp_begin = 6.000000e-09\n")
+    with pytest.raises(SystemExit):
+        ramp_window("ramp_begin = 1.34e-07\nramp_end = 6e-09\n")
 
 
 def test_missing_table_fails(tmp_path):
