@@ -11,7 +11,7 @@ vddl vddl 0 {vddl}
 
 * BIAS
 * the converter's own bias block
-xbias vcc 0 nb bias
+xbias vcc 0 nb ns bias
 
 * From an all-zero start the HBTs' self-heating nodes stall Newton, and the bias core is hard
 * to find when cold, so NB gets the converter's nodeset.
@@ -40,6 +40,8 @@ rinn inn0 inn 200
 * DEVICE UNDER TEST
 xc0 inp inn ckp0 ckn0 outp0 outn0 vcc 0 nb comparator
 xl0 outp0 outn0 out vddl 0 cml2cmos
+* the encoder's flop pin and route, as on every comparator output of the top level
+cout out 0 10f
 
 * IDLE COMPARATORS
 vqp qp0 0 {vdd-0.44}

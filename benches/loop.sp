@@ -6,12 +6,17 @@ bias loop: phase margin of the bandgap loop, broken at the follower's gate resis
 * read from a copy of it below. Both sources carry no DC, so the operating point is the macro's own.
 
 vcc vcc 0 {vdd}
-xbias vcc 0 nb bias
+xbias vcc 0 nb ns bias
 
 * NB LOAD
 * 250 unit sinks at about 38 fF of gate each (AC at 100 uA, VDS 0.4 to 1 V, tt)
 cnb nb 0 9.5p
 xsinks vcc nb 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* NS LOAD
+* the strings' 156 unit sinks
+cns ns 0 5.9p
+xstring vcc ns 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * INJECTION
 ivolt xbias.x xbias.xg dc 0 ac 1

@@ -45,6 +45,7 @@ CDUNR unr 0 10f
 CDCLK dclk 0 10f
 
 .include operating_point.inc
+* NS has no nodeset here, unlike the DC decks: with one, ngspice found no operating point at fast_hot.
 .nodeset v(xdut.xana.xfront.xring.tp0)={string_top} v(xdut.xana.xfront.xring.tn0)={string_top} v(xdut.xana.xfront.nb)={sink_gate}
 * KLU needs the shunts to get through the operating point at every corner; it cut the step time by a third.
 * The trapezoidal rule at 10 ps and reltol 1e-3 takes under half the steps of Gear at 5 ps and 1e-4. Gear at

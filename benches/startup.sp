@@ -1,4 +1,4 @@
-bias startup: settling of NB, the bandgap voltage and the unit sink current after supply ramps of 1 us and 1 ms
+bias startup: settling of NB, NS, the bandgap voltage and the unit sink currents after supply ramps of 1 us and 1 ms
 
 * Two copies of the bias block, one on each ramp, run in the same transient.
 
@@ -7,27 +7,36 @@ bias startup: settling of NB, the bandgap voltage and the unit sink current afte
 
 * FAST RAMP
 vccf vccf 0 pwl(0 0 {tfast} {vdd})
-xbiasf vccf 0 nbf bias
+xbiasf vccf 0 nbf nsf bias
 cnbf nbf 0 9.5p
 xloadf vccf nbf 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xsensef df nbf 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 vsensef df 0 1.0
+cnsf nsf 0 5.9p
+xloadnsf vccf nsf 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xsensensf dnsf nsf 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+vsensensf dnsf 0 1.0
 
 * SLOW RAMP
 vccs vccs 0 pwl(0 0 {tslow} {vdd})
-xbiass vccs 0 nbs bias
+xbiass vccs 0 nbs nss bias
 cnbs nbs 0 9.5p
 xloads vccs nbs 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xsenses ds nbs 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 vsenses ds 0 1.0
+cnss nss 0 5.9p
+xloadnss vccs nss 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xsensenss dnss nss 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+vsensenss dnss 0 1.0
 
-* NB carries 9.5 pF for 250 unit sink gates (about 38 fF each, AC at 100 uA, tt); xload stands for
-* sinks drawing current, xsense is the unit sink whose current is measured at VDS = 1.0 V.
+* NB carries 9.5 pF for 250 unit sink gates (about 38 fF each, AC at 100 uA, tt) and NS 5.9 pF for the
+* strings' 156; xload stands for sinks drawing current, xsense is the unit sink whose current is
+* measured at VDS = 1.0 V.
 
 .control
 * one thread a run; ngspice would start two
 set num_threads=1
-save v(nbf) v(xbiasf.vbg) i(vsensef) v(nbs) v(xbiass.vbg) i(vsenses) v(vccf) v(vccs)
+save v(nbf) v(xbiasf.vbg) i(vsensef) v(nsf) i(vsensensf) v(nbs) v(xbiass.vbg) i(vsenses) v(nss) i(vsensenss) v(vccf) v(vccs)
 tran 10n 1.05m 0 20n
 
 * LAST TIME OUTSIDE 1 % OF THE FINAL VALUE
@@ -42,6 +51,12 @@ let outside_fast = outside_fast + (late - outside_fast) * (late gt outside_fast)
 let final = i(vsensef)[length(time) - 1]
 let late = vecmax(time * (abs(i(vsensef) / final - 1) gt 0.01))
 let outside_fast = outside_fast + (late - outside_fast) * (late gt outside_fast)
+let final = v(nsf)[length(time) - 1]
+let late = vecmax(time * (abs(v(nsf) / final - 1) gt 0.01))
+let outside_fast = outside_fast + (late - outside_fast) * (late gt outside_fast)
+let final = i(vsensensf)[length(time) - 1]
+let late = vecmax(time * (abs(i(vsensensf) / final - 1) gt 0.01))
+let outside_fast = outside_fast + (late - outside_fast) * (late gt outside_fast)
 
 let final = v(nbs)[length(time) - 1]
 let late = vecmax(time * (abs(v(nbs) / final - 1) gt 0.01))
@@ -51,6 +66,12 @@ let late = vecmax(time * (abs(v(xbiass.vbg) / final - 1) gt 0.01))
 let outside_slow = outside_slow + (late - outside_slow) * (late gt outside_slow)
 let final = i(vsenses)[length(time) - 1]
 let late = vecmax(time * (abs(i(vsenses) / final - 1) gt 0.01))
+let outside_slow = outside_slow + (late - outside_slow) * (late gt outside_slow)
+let final = v(nss)[length(time) - 1]
+let late = vecmax(time * (abs(v(nss) / final - 1) gt 0.01))
+let outside_slow = outside_slow + (late - outside_slow) * (late gt outside_slow)
+let final = i(vsensenss)[length(time) - 1]
+let late = vecmax(time * (abs(i(vsensenss) / final - 1) gt 0.01))
 let outside_slow = outside_slow + (late - outside_slow) * (late gt outside_slow)
 
 * SETTLING AFTER THE END OF EACH RAMP
@@ -64,7 +85,11 @@ let outside_slow_us = 1e6 * outside_slow
 let nb_v = v(nbf)[length(time) - 1]
 let vbg_v = v(xbiasf.vbg)[length(time) - 1]
 let iunit_ua = -1e6 * i(vsensef)[length(time) - 1]
+let ns_v = v(nsf)[length(time) - 1]
+let istring_unit_ua = -1e6 * i(vsensensf)[length(time) - 1]
 echo "nb_v = $&nb_v"
+echo "ns_v = $&ns_v"
+echo "istring_unit_ua = $&istring_unit_ua"
 echo "vbg_v = $&vbg_v"
 echo "iunit_ua = $&iunit_ua"
 echo "outside_fast_us = $&outside_fast_us"

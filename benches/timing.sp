@@ -16,7 +16,7 @@ vddl vddl 0 {vddl}
 
 * BIAS
 * the converter's own bias block
-xbias vcc 0 nb bias
+xbias vcc 0 nb ns bias
 
 * From an all-zero start the HBTs' self-heating nodes stall Newton, and the bias core is hard
 * to find when cold, so NB gets the converter's nodeset.
@@ -31,6 +31,7 @@ rclkp clkp0 clkp 50
 rclkn clkn0 clkn 50
 xcb clkp clkn ckp0 ckp1 ckp2 ckp3 ckp4 ckp5 ckp6 ckp7 ckp8 ckp9 ckp10 ckp11 ckp12 ckp13 ckp14 ckp15 ckp16 ckp17 ckp18 ckn0 ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 ckn8 ckn9 ckn10 ckn11 ckn12 ckn13 ckn14 ckn15 ckn16 ckn17 ckn18 doutp doutn vcc 0 nb clock_buffer
 xld doutn doutp dclk vddl 0 cml2cmos
+cdclk dclk 0 10f
 
 * INPUT
 * -0.5 mV, then +500 mV, -0.1 mV, +500 mV, -500 mV, +0.1 mV and -500 mV, sample k latched
@@ -43,6 +44,8 @@ rinn inn0 inn 200
 * DEVICE UNDER TEST
 xc0 inp inn ckp0 ckn0 outp0 outn0 vcc 0 nb comparator
 xl0 outp0 outn0 data vddl 0 cml2cmos
+* the encoder's flop pin and route, as on the top level's comparator outputs and DCLK
+cdata data 0 10f
 
 * IDLE COMPARATORS
 vqp qp0 0 {vdd-0.44}

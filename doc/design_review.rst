@@ -27,7 +27,8 @@ First review
    * - R2
      - Folders with an even number of pairs never change sign, so C4 never toggles and OU sits at 0 V above x = 64.
      - critical
-     - A dummy stage, held on by the string's own 0.25 V, adds one tail current to one load of F1, F2, F3, K and OU.
+     - A dummy stage, held on by the string's own 0.25 V, adds one tail current to one load of F2, K and OU.
+       F1 and F3 have a fifth pair beyond the full scale in its place.
      - ``folders`` bench at every corner: rows ``folder_signs``, ``folder_symmetry``, ``overrange_flags``
    * - R3
      - Six unit devices a side on 16.5 ohm segments gave a 1.4 GHz cascade.
@@ -109,12 +110,13 @@ Second review
 Review of the first converter
 -----------------------------
 
-The S rows come from the first converter's netlists and from the linearity bench's 20 seeds a corner,
-fitted with a common offset, a gain and the four folder offsets, which is the most a perfect trim removes.
-The T rows come from the review of the revised plan. The averaged core, the trim DACs and the strings' own
-reference that answer most of them were built and then held back from the converter, because ngspice found
-no operating point for many of its decks at 105 C and the run overran its CPU budget. That work is in the
-history, and the rows below say what the converter as it stands has.
+The S rows come from the first converter's netlists and from the linearity bench's 20 seeds a corner, fitted
+with a common offset, a gain and the four folder offsets, which is the most a perfect trim removes. The T rows
+come from the review of the revised plan. The averaged core and the trim DACs that answer most of them were
+built and then held back from the converter, because ngspice found no operating point for many of its decks at
+105 C and the run overran its CPU budget. That work is in the history. The strings' extra segments and their
+own current reference have since joined the converter, and the rows below say what the converter as it stands
+has.
 
 .. list-table::
    :header-rows: 1
@@ -142,8 +144,10 @@ history, and the rows below say what the converter as it stands has.
      - Transitions 1 and 63 sit 0.34 LSB inside their places on every seed, because F1 to F3 have no fold
        beyond the ends.
      - major
-     - Open. The nineteen-stage array from x = -4 to 68 is in the held-back core.
-     - ``linearity`` bench, rows ``dnl_untrimmed`` and ``inl_untrimmed``; ``folders`` bench
+     - F1 and F3 fold beyond both ends, on pairs at x = 68 and -4 from one more string segment at each end,
+       and the strings' current follows the segments' own rppd. The full-scale ramp now gives code 63 at
+       fast_hot.
+     - ``ramp`` bench: row ``ramp_missing_codes``; ``linearity`` bench; ``folders`` bench
    * - S4
      - 6 of 80 linearity runs stopped at their first point in the bias core, so the bench could not judge
        20 seeds.
@@ -182,13 +186,14 @@ history, and the rows below say what the converter as it stands has.
      - Taps one segment lower add 31 mV to every preamp's VCE, where slow_cold already reaches 1.72 V
        against the model card's 1.6 V.
      - major
-     - Open. The strings are not extended in the converter as it stands.
+     - The strings are extended without a change of level, so the preamps take the 31 mV. The highest VCE
+       at slow_cold is in F2's dummy, whose taps did not move.
      - ``stress`` bench: rows ``npn_vce_anywhere`` (pending), ``npn_vce_low`` and ``npn_vce``
    * - T4
      - Two more segments lower the string's pole from 4.9 to 3.9 GHz and the trim adds load at the folder
        outputs, while only 61.5 mW remains under the power row.
      - critical
-     - Open. The margin won in S6 costs no power, and the strings are not extended yet.
+     - The margin won in S6 costs no power. The strings are extended, and the trim is not built yet.
      - ``bandwidth`` bench; ``ramp`` bench: row ``analog_power``
    * - T5
      - 702 npn13G2 at the revised plan's counts would take about 33 minutes a corner in the ramp.

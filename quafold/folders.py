@@ -6,11 +6,11 @@ import numpy as np
 from quafold import deck, frontend
 from quafold.waves import zero_crossings
 
-THRESHOLDS = {"f0": [0, 16, 32, 48, 64], "f1": [4, 20, 36, 52], "f2": [8, 24, 40, 56], "f3": [12, 28, 44, 60],
+THRESHOLDS = {"f0": [0, 16, 32, 48, 64], "f1": [4, 20, 36, 52, 68], "f2": [8, 24, 40, 56], "f3": [-4, 12, 28, 44, 60],
               "z": [32], "k": [24, 40], "ou": [4, 60]}
 # plateaus: 8 LSB from the nearest threshold, where each stage is fully steered; fine folders only between
 # two thresholds, since toward the ends the ring loads each folder less
-PLATEAUS = {"f0": [8, 24, 40, 56], "f1": [12, 28, 44], "f2": [16, 32, 48], "f3": [20, 36, 52],
+PLATEAUS = {"f0": [8, 24, 40, 56], "f1": [12, 28, 44, 60], "f2": [16, 32, 48], "f3": [4, 20, 36, 52],
             "z": [24, 40], "k": [16, 32, 48], "ou": [-4, 32, 68]}
 TOLERANCE = 2.0  # LSB; a missing sign change, not its exact place, is what this check is for
 

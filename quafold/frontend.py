@@ -36,7 +36,7 @@ TOPS = "{string_top}"
 GATE = "{sink_gate}"
 
 RING = SOURCES + f"""XDUT vcc 0 inp inn {' '.join(RING_NODES)} quafold_ring
-.nodeset v(xdut.tp0)={TOPS} v(xdut.tn0)={TOPS} v(nb)={GATE}
+.nodeset v(xdut.tp0)={TOPS} v(xdut.tn0)={TOPS} v(nb)={GATE} v(xdut.ns)={GATE}
 """
 
 # the whole converter up to the encoder, for operating points that need the comparators as load
@@ -47,7 +47,7 @@ VCLKN clkn_src 0 {{cm+0.2}}
 RCLKP clkp_src clkp 50
 RCLKN clkn_src clkn 50
 XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS} quafold_analog
-.nodeset v(xdut.xfront.xring.tp0)={TOPS} v(xdut.xfront.xring.tn0)={TOPS} v(xdut.xfront.nb)={GATE}
+.nodeset v(xdut.xfront.xring.tp0)={TOPS} v(xdut.xfront.xring.tn0)={TOPS} v(xdut.xfront.nb)={GATE} v(xdut.xfront.xring.ns)={GATE}
 """
 # nodes of the ring and comparators in that deck
 FRONT_PATH = "xdut.xfront"

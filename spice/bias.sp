@@ -1,4 +1,4 @@
-.subckt bias VCC VSS NB
+.subckt bias VCC VSS NB NS
 
 * The Brokaw pair holds vbg at its zero-TC level and the follower xmf drives vbg into xrref, so the
 * follower carries vbg / R(rppd). The output mirror copies that current into the NB diode.
@@ -39,6 +39,38 @@ xmpd fd fd VCC VCC sg13_hv_pmos w=10u l=2u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u p
 xmpo NB fd VCC VCC sg13_hv_pmos w=10u l=2u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmnb NB NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
+* STRING REFERENCE
+* The string segments are 30 % rppd head, whose temperature coefficient and corner differ from the body's,
+* so a current set by xrref let the thresholds close up by 9 % at slow_hot. A second follower on xg puts
+* vbg across 23 units of the segments' own length, and the strings' sinks copy that current.
+xmfs fs xg vbs VSS sg13_hv_nmos w=10u l=1u ng=2 m=8 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; as xmf, so its Vgs matches
+xrs1 vbs vs1 VSS rppd w=1u l=0.611u
+xrs2 vs1 vs2 VSS rppd w=1u l=0.611u
+xrs3 vs2 vs3 VSS rppd w=1u l=0.611u
+xrs4 vs3 vs4 VSS rppd w=1u l=0.611u
+xrs5 vs4 vs5 VSS rppd w=1u l=0.611u
+xrs6 vs5 vs6 VSS rppd w=1u l=0.611u
+xrs7 vs6 vs7 VSS rppd w=1u l=0.611u
+xrs8 vs7 vs8 VSS rppd w=1u l=0.611u
+xrs9 vs8 vs9 VSS rppd w=1u l=0.611u
+xrs10 vs9 vs10 VSS rppd w=1u l=0.611u
+xrs11 vs10 vs11 VSS rppd w=1u l=0.611u
+xrs12 vs11 vs12 VSS rppd w=1u l=0.611u
+xrs13 vs12 vs13 VSS rppd w=1u l=0.611u
+xrs14 vs13 vs14 VSS rppd w=1u l=0.611u
+xrs15 vs14 vs15 VSS rppd w=1u l=0.611u
+xrs16 vs15 vs16 VSS rppd w=1u l=0.611u
+xrs17 vs16 vs17 VSS rppd w=1u l=0.611u
+xrs18 vs17 vs18 VSS rppd w=1u l=0.611u
+xrs19 vs18 vs19 VSS rppd w=1u l=0.611u
+xrs20 vs19 vs20 VSS rppd w=1u l=0.611u
+xrs21 vs20 vs21 VSS rppd w=1u l=0.611u
+xrs22 vs21 vs22 VSS rppd w=1u l=0.611u
+xrs23 vs22 VSS VSS rppd w=1u l=0.611u
+xmpds fs fs VCC VCC sg13_hv_pmos w=10u l=2u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmpos NS fs VCC VCC sg13_hv_pmos w=10u l=2u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmns NS NS VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
 * CASCODE BIAS
 * A cascode's copy at 20 uA sets vcasc one Vgs above vbg. Its current returns through xrref and
 * scales the follower's current by 1/1.1, which the trim of xrref includes.
@@ -53,9 +85,10 @@ xmsd su VCC VSS VSS sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xminj x su VCC VCC sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
-* vbg and fd run across the block, NB to its edge
+* vbg and fd run across the block, NB and NS to its edge
 cwvbg vbg VSS 10f
 cwfd fd VSS 10f
 cwnb NB VSS 10f
+cwns NS VSS 10f
 
 .ends bias

@@ -1,38 +1,43 @@
-.subckt fold_core TAPP0 TAPP1 TAPP2 TAPP3 TAPP4 TAPP5 TAPP6 TAPP7 TAPP8 TAPP9 TAPP10 TAPP11 TAPP12 TAPP13 TAPP14 TAPP15 TAPP16
-+ TAPN0 TAPN1 TAPN2 TAPN3 TAPN4 TAPN5 TAPN6 TAPN7 TAPN8 TAPN9 TAPN10 TAPN11 TAPN12 TAPN13 TAPN14 TAPN15 TAPN16
+.subckt fold_core TAPP0 TAPP1 TAPP2 TAPP3 TAPP4 TAPP5 TAPP6 TAPP7 TAPP8 TAPP9 TAPP10 TAPP11 TAPP12 TAPP13 TAPP14 TAPP15 TAPP16 TAPP17 TAPP18
++ TAPN0 TAPN1 TAPN2 TAPN3 TAPN4 TAPN5 TAPN6 TAPN7 TAPN8 TAPN9 TAPN10 TAPN11 TAPN12 TAPN13 TAPN14 TAPN15 TAPN16 TAPN17 TAPN18
 + M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31
 + VCC VSS NB
 
 * FOLDER F0, PAIRS AT X = 0 16 32 48 64
-* pair at x = 4i compares tap i of the positive string with tap 16 - i of the negative one
-XF0A TAPP0 TAPN16 M0 M16 VCC VSS NB fold_core_stage
-XF0B TAPP4 TAPN12 M16 M0 VCC VSS NB fold_core_stage
-XF0C TAPP8 TAPN8 M0 M16 VCC VSS NB fold_core_stage
-XF0D TAPP12 TAPN4 M16 M0 VCC VSS NB fold_core_stage
-XF0E TAPP16 TAPN0 M0 M16 VCC VSS NB fold_core_stage
+* pair at x = 4i compares tap i + 1 of the positive string with tap 17 - i of the negative one
+XF0A TAPP1 TAPN17 M0 M16 VCC VSS NB fold_core_stage
+XF0B TAPP5 TAPN13 M16 M0 VCC VSS NB fold_core_stage
+XF0C TAPP9 TAPN9 M0 M16 VCC VSS NB fold_core_stage
+XF0D TAPP13 TAPN5 M16 M0 VCC VSS NB fold_core_stage
+XF0E TAPP17 TAPN1 M0 M16 VCC VSS NB fold_core_stage
 
-* FOLDER F1, PAIRS AT X = 4 20 36 52
-XF1A TAPP1 TAPN15 M4 M20 VCC VSS NB fold_core_stage
-XF1B TAPP5 TAPN11 M20 M4 VCC VSS NB fold_core_stage
-XF1C TAPP9 TAPN7 M4 M20 VCC VSS NB fold_core_stage
-XF1D TAPP13 TAPN3 M20 M4 VCC VSS NB fold_core_stage
-* dummy held on by the string's own 0.25 V, so the even folder swings about zero; taps near the top
-* keep its off device's VCE under 1.5 V at fast_hot
-XF1X TAPP0 TAPP8 M20 M4 VCC VSS NB fold_core_stage
+* FOLDER F1, PAIRS AT X = 4 20 36 52 68
+* the pair at 68, beyond the full scale, folds F1 back near the top as it folds inside the range;
+* without it F1 saturates there and pulls the ring crossings of the last transitions outward
+XF1A TAPP2 TAPN16 M4 M20 VCC VSS NB fold_core_stage
+XF1B TAPP6 TAPN12 M20 M4 VCC VSS NB fold_core_stage
+XF1C TAPP10 TAPN8 M4 M20 VCC VSS NB fold_core_stage
+XF1D TAPP14 TAPN4 M20 M4 VCC VSS NB fold_core_stage
+XF1E TAPP18 TAPN0 M4 M20 VCC VSS NB fold_core_stage heat=0
 
 * FOLDER F2, PAIRS AT X = 8 24 40 56
-XF2A TAPP2 TAPN14 M8 M24 VCC VSS NB fold_core_stage
-XF2B TAPP6 TAPN10 M24 M8 VCC VSS NB fold_core_stage
-XF2C TAPP10 TAPN6 M8 M24 VCC VSS NB fold_core_stage
-XF2D TAPP14 TAPN2 M24 M8 VCC VSS NB fold_core_stage
+XF2A TAPP3 TAPN15 M8 M24 VCC VSS NB fold_core_stage
+XF2B TAPP7 TAPN11 M24 M8 VCC VSS NB fold_core_stage
+XF2C TAPP11 TAPN7 M8 M24 VCC VSS NB fold_core_stage
+XF2D TAPP15 TAPN3 M24 M8 VCC VSS NB fold_core_stage
+* dummy held on by the string's own 0.25 V, so the even folder swings about zero; taps near the top
+* keep its off device's VCE under 1.5 V at fast_hot
 XF2X TAPN0 TAPN8 M24 M8 VCC VSS NB fold_core_stage
 
-* FOLDER F3, PAIRS AT X = 12 28 44 60
-XF3A TAPP3 TAPN13 M12 M28 VCC VSS NB fold_core_stage
-XF3B TAPP7 TAPN9 M28 M12 VCC VSS NB fold_core_stage
-XF3C TAPP11 TAPN5 M12 M28 VCC VSS NB fold_core_stage
-XF3D TAPP15 TAPN1 M28 M12 VCC VSS NB fold_core_stage
-XF3X TAPP1 TAPP9 M28 M12 VCC VSS NB fold_core_stage
+* FOLDER F3, PAIRS AT X = -4 12 28 44 60
+* the pair at -4 does for the bottom what F1's pair at 68 does for the top
+* Both pairs beyond the ends run their preamps without self-heating (0.3 mW a device). At mid-scale
+* their off device sits 0.56 V below its partner, and its empty thermal node stalled Newton at fast_hot.
+XF3A TAPP0 TAPN18 M28 M12 VCC VSS NB fold_core_stage heat=0
+XF3B TAPP4 TAPN14 M12 M28 VCC VSS NB fold_core_stage
+XF3C TAPP8 TAPN10 M28 M12 VCC VSS NB fold_core_stage
+XF3D TAPP12 TAPN6 M12 M28 VCC VSS NB fold_core_stage
+XF3E TAPP16 TAPN2 M28 M12 VCC VSS NB fold_core_stage
 
 * FOLDER LOADS
 * 240 ohm x 1 mA gives +-0.24 V of folded swing; five tails share the pair of loads, low for bandwidth
@@ -94,12 +99,12 @@ CWF3N M28 VSS 20f
 
 * one threshold: degenerated preamp on two taps, degenerated folding pair onto the shared loads
 * INA above INB steers the folding tail into OUTA
-.subckt fold_core_stage INA INB OUTA OUTB VCC VSS NB
+.subckt fold_core_stage INA INB OUTA OUTB VCC VSS NB heat=1
 
 * preamp
 * 8 LSB of linear range from 450 ohm x 0.2 mA, set by resistors and V/R tails, not by VT
-XQ1 PA INA EA VSS npn13G2 Nx=1               ; 0.2 mA a side, 154 GHz in the fT table; low base current on the taps
-XQ2 PB INB EB VSS npn13G2 Nx=1
+XQ1 PA INA EA VSS npn13G2 Nx=1 selft={heat}    ; 0.2 mA a side, 154 GHz in the fT table; low base current on the taps
+XQ2 PB INB EB VSS npn13G2 Nx=1 selft={heat}
 XREA EA TPRE VSS rppd w=2u l=1.48u              ; 225 ohm a side; one tail, so sink mismatch adds no offset
 XREB EB TPRE VSS rppd w=2u l=1.48u
 XS1 TPRE NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.4u pd=10.8u

@@ -68,28 +68,28 @@ XCOU OUN OUP CKP18 CKN18 CPOU CNOU VCC VSS NB comparator
 .subckt quafold_ring VCC VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB
 
 * BIAS
-XBIAS VCC VSS NB bias
+XBIAS VCC VSS NB NS bias
 
 * INPUT BUFFERS AND REFERENCE STRINGS
 XBUFP INP TP0 VCC VSS NB input_buffer
 XBUFN INN TN0 VCC VSS NB input_buffer
-XSTRP TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 VSS NB ref_string
-XSTRN TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 VSS NB ref_string
+XSTRP TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 VSS NS ref_string
+XSTRN TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 VSS NS ref_string
 
 * FINE FOLDERS AND RING
-XCORE TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16
-+ TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16
+XCORE TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18
++ TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18
 + M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31
 + VCC VSS NB fold_core
 
 * COARSE FOLDERS
 * Z crosses at x = 32; its second stage is held off by the string's own drop
 * dummies and held stages sit near the string tops, which keeps their off devices under 1.5 V of VCE
-XZ TP8 TN8 TP8 TP0 TP0 TP8 ZP ZN VCC VSS NB coarse_folder
+XZ TP9 TN9 TP8 TP0 TP0 TP8 ZP ZN VCC VSS NB coarse_folder
 * K is high between x = 24 and 40
-XK TP6 TN10 TP10 TN6 TN0 TN8 KP KN VCC VSS NB coarse_folder
+XK TP7 TN11 TP11 TN7 TN0 TN8 KP KN VCC VSS NB coarse_folder
 * OU is high below x = 4 and above x = 60, so its comparator takes the outputs crossed
-XOU TP1 TN15 TP15 TN1 TP1 TP9 OUP OUN VCC VSS NB coarse_folder
+XOU TP2 TN16 TP16 TN2 TP1 TP9 OUP OUN VCC VSS NB coarse_folder
 .ends quafold_ring
 
 * BLOCKS

@@ -4,13 +4,16 @@ Quafold is a 6-bit, 1 GS/s folding and interpolating ADC hard macro for IHP SG13
 receive path of an optical-link chip. It converts a 1.0 Vpp differential input with four cascaded-pair
 folders (folding factor 4), a resistor interpolation ring that makes sixteen phases from four, nineteen
 master-slave CML comparators and a pipelined Gray-code encoder. Production trim of the four folder offsets
-is to hold static linearity to half an LSB; its solver is built, its DACs not yet.
+is to hold static linearity to half an LSB; its solver is built, its DACs not yet. The comparators' own
+offsets, which no folder trim removes, already take DNL past half an LSB as built: 3.5 to 5.2 mV sigma is
+0.2 to 0.4 LSB a transition at the ring's slope, and adjacent transitions are decided by different
+comparators.
 
 ```
-INP,INN -> input followers -> differential rppd strings -> 17 taps -+-> fine folders F0..F3 -> ring -> 16 comparators -+
+INP,INN -> input followers -> differential rppd strings -> 19 taps -+-> fine folders F0..F3 -> ring -> 16 comparators -+
                                                                      +-> coarse folders Z, K, OU --------> 3 comparators ---+
 CLKP,CLKN -> clock receiver and CML tree -> master-slave latches -> hv PMOS outputs -> CML-to-CMOS (VDDL) --------------+-> encoder -> D[5:0], OVR, UNR, DCLK
-bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block
+bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block; string reference (NS) -> string sinks
 ```
 
 ## Results
@@ -22,7 +25,8 @@ CPU-minutes of user time there. The design is that of commit 2b88be5, whose run 
 notes; they took 35.0 and 29.6 minutes (187.8 and 181.9 CPU-minutes), the figures of 56536b9's report match
 the table below, and 9fc58fc printed the same open rows. Every block is on its schematic with estimated wire
 loads.
-Untrimmed linearity is taken at the comparators' inputs, 20 mismatch seeds a corner.
+Untrimmed linearity is taken at the comparators' inputs, 20 mismatch seeds a corner, so the comparators' own
+offsets are not in those figures.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -82,7 +86,7 @@ slave latch at its metastable balance) and the nodesets tried so far.
 | INP, INN | in | VCC - 0.4 V common mode, 1.0 Vpp differential | analog input, high impedance |
 | CLKP, CLKN | in | VCC - 0.4 V common mode, 0.8 Vpp differential | 1 GHz sample clock; samples on CLKP rising |
 | RST_N | in | VDDL CMOS | encoder reset, active low |
-| D[5:0] | out | VDDL CMOS | Gray code, five DCLK cycles after the sample |
+| D[5:0] | out | VDDL CMOS | Gray code, five DCLK cycles after the sample; the first four words after RST_N rises are not samples |
 | OVR, UNR | out | VDDL CMOS | over and under range; D holds 63 or 0 |
 | DCLK | out | VDDL CMOS | data clock, the inverted sample clock through a replica of the data path |
 

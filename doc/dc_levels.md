@@ -17,16 +17,17 @@ The corners also carry their own HBT model sections (wcs and bcs), which the tab
 ## The stack under the input
 
 The input common mode is VCC - 0.4 V. The followers drop one Vbe to the string tops, and the fine pairs sit
-half a string (0.25 V) lower. A preamp's tail node is one more Vbe below, less 225 ohm times its share of the
-tail current. The preamp collectors hang 0.9 V under VCC from a shared resistor, the folding pairs one Vbe
-below them, and the folder outputs 0.6 V under VCC on average with a swing of 0.12 V a side.
+nine segments (0.28 V) lower, half the string with its segment beyond each end of the full scale. A preamp's
+tail node is one more Vbe below, less 225 ohm times its share of the tail current. The preamp collectors hang
+0.9 V under VCC from a shared resistor, the folding pairs one Vbe below them, and the folder outputs 0.6 V
+under VCC on average with a swing of 0.12 V a side.
 
 | Node | slow_cold, 3.0 V | tt, 3.3 V | fast_hot, 3.6 V |
 |---|---|---|---|
 | input common mode | 2.60 | 2.90 | 3.20 |
 | string top at mid-scale | 1.69 | 2.05 | 2.43 |
-| fine pair common mode | 1.44 | 1.80 | 2.18 |
-| preamp tail, at threshold | 0.52 | 0.94 | 1.41 |
+| fine pair common mode | 1.41 | 1.77 | 2.15 |
+| preamp tail, at threshold | 0.49 | 0.91 | 1.38 |
 | preamp collectors | 2.05 | 2.35 | 2.67 |
 | folding pair tail | 1.09 | 1.46 | 1.85 |
 | folder outputs | 2.40 | 2.70 | 3.00 |

@@ -15,4 +15,8 @@ current (NS) in place of NB. The segment drop now stays within 0.6 % over the fo
 before, from an operating point of the bias block with one sink unit and one segment at each corner. The
 folder sweep at slow_hot then put every threshold in its place (no sign errors, symmetry 1.37 %).
 
-Status: closed in the held-back averaged core only. It describes the held-back averaged core (note on the averaged core held back from the converter), not the converter as it stands.
+Status: the heads' part is closed. The converter's bias block has the same string reference since the strings gained their
+segments beyond the full scale (note on the end transitions). In the linearity bench on the nominal die,
+adjacent transitions 17 to 47 now lie 0.997, 0.984, 0.980 and 1.001 LSB apart at tt, slow_cold, slow_hot and
+fast_hot, against 0.993, 0.976, 0.913 and 0.994 with the sinks on NB (`signoff sim` runs on commit 0d711cb
+and on COMMIT). The remaining 1.6 to 2 % at the slow corners is open.
