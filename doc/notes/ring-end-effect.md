@@ -48,4 +48,4 @@ at tt, 0.30 at slow_cold, 0.34 at fast_hot and 0.46 at slow_hot, over the first 
 F0 crosses at 0.35 and 63.65 at tt. F0 and F1 still lack their folds at -16 and -12 and at 76 and 80,
 whose tails reach about 12 LSB into the range: at x = 0 F1 stands at 0.086 V against 0.069 V inside the
 range. This is part of the untrimmed INL that no folder trim removes. Codes 0 and 63 are now 1.26 to 2.04 LSB
-wide. These figures are from `signoff sim` runs of the linearity and folders benches on COMMIT.
+wide. These figures are from `signoff sim` runs of the linearity and folders benches on commit 390faf1.

@@ -19,4 +19,4 @@ Status: the heads' part is closed. The converter's bias block has the same strin
 segments beyond the full scale (note on the end transitions). In the linearity bench on the nominal die,
 adjacent transitions 17 to 47 now lie 0.997, 0.984, 0.980 and 1.001 LSB apart at tt, slow_cold, slow_hot and
 fast_hot, against 0.993, 0.976, 0.913 and 0.994 with the sinks on NB (`signoff sim` runs on commit 0d711cb
-and on COMMIT). The remaining 1.6 to 2 % at the slow corners is open.
+and on 390faf1). The remaining 1.6 to 2 % at the slow corners is open.
