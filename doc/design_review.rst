@@ -40,7 +40,7 @@ First review
      - critical
      - A further 0.5 V drop on a bypassed resistor in the follower's emitter.
      - ``comparator`` bench, printing the tail's VSD and the lowest latch VCE; row ``comparator_resolve``,
-       274.5 ps at slow_cold in the run of commit be110d2
+       338.5 ps at slow_cold with the encoder's 10 fF on the output, in the run of commit cb17b5f
    * - R5
      - A DCLK matched to the data path rose inside the data window, so hold margin was zero.
      - major
@@ -246,8 +246,8 @@ converter as it stands has.
      - At slow_hot the averaged schematic reached 1.65 GHz and its drawn core 1.33 GHz, the comparator
        inputs making the dominant pole.
      - critical
-     - Open. The comparator input pair at Nx = 2 lifted the converter as it stands to 2.57 GHz on the
-       schematic.
+     - Open. The comparator input pair at Nx = 2 lifted the converter to 2.57 GHz on the schematic; with
+       the strings' extra segments it reaches 2.36 GHz at slow_hot in the run of commit cb17b5f.
      - ``bandwidth`` bench; rows ``bandwidth`` and ``core_bandwidth`` pending
    * - U5
      - In the averaged converter a unit of the end stage at x = -4 reached 0.13 V of VCE at slow_hot.

@@ -44,6 +44,7 @@ xmnb NB NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd
 * so a current set by xrref let the thresholds close up by 9 % at slow_hot. A second follower on xg puts
 * vbg across 23 units of the segments' own length, and the strings' sinks copy that current.
 xmfs fs xg vbs VSS sg13_hv_nmos w=10u l=1u ng=2 m=8 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; as xmf, so its Vgs matches
+* 23 units of 229 ohm, 5.3 kohm: 200 uA at vbg
 xrs1 vbs vs1 VSS rppd w=1u l=0.611u
 xrs2 vs1 vs2 VSS rppd w=1u l=0.611u
 xrs3 vs2 vs3 VSS rppd w=1u l=0.611u
@@ -67,6 +68,7 @@ xrs20 vs19 vs20 VSS rppd w=1u l=0.611u
 xrs21 vs20 vs21 VSS rppd w=1u l=0.611u
 xrs22 vs21 vs22 VSS rppd w=1u l=0.611u
 xrs23 vs22 VSS VSS rppd w=1u l=0.611u
+* 1:1 into the NS diode of two units, so each string sink unit carries 100 uA
 xmpds fs fs VCC VCC sg13_hv_pmos w=10u l=2u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmpos NS fs VCC VCC sg13_hv_pmos w=10u l=2u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmns NS NS VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

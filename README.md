@@ -5,9 +5,9 @@ receive path of an optical-link chip. It converts a 1.0 Vpp differential input w
 folders (folding factor 4), a resistor interpolation ring that makes sixteen phases from four, nineteen
 master-slave CML comparators and a pipelined Gray-code encoder. Production trim of the four folder offsets
 is to hold static linearity to half an LSB; its solver is built, its DACs not yet. The comparators' own
-offsets, which no folder trim removes, already take DNL past half an LSB as built: 3.5 to 5.2 mV sigma is
-0.2 to 0.4 LSB a transition at the ring's slope, and adjacent transitions are decided by different
-comparators.
+offsets, which no folder trim removes, already take DNL past half an LSB as built: 3.0 to 4.7 mV sigma is
+0.17 to 0.36 LSB a transition at the ring's slope (18 mV per LSB at tt, 13 at slow_hot), and adjacent
+transitions are decided by different comparators.
 
 ```
 INP,INN -> input followers -> differential rppd strings -> 19 taps -+-> fine folders F0..F3 -> ring -> 16 comparators -+
@@ -18,40 +18,38 @@ bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block; string 
 
 ## Results
 
-Figures from the whole `signoff run` of commit bf80122 by `.ci/run` in a clean clone with an empty HOME on
-2026-12-21, which took 32.2 minutes and 193.4 CPU-minutes (user time) on 8 cores, within the budget of 400
-CPU-minutes of user time there. The design is that of commit 2b88be5, whose run had taken 24.6 minutes and
-147 CPU-minutes and gave the same figures. The last whole runs, of commits 9fc58fc and 56536b9, changed only
-notes; they took 35.0 and 29.6 minutes (187.8 and 181.9 CPU-minutes), the figures of 56536b9's report match
-the table below, and 9fc58fc printed the same open rows. Every block is on its schematic with estimated wire
-loads.
+Figures from the whole `signoff run` of commit cb17b5f by `.ci/run` in a clean clone with an empty HOME on
+2026-12-21, which took 30.6 minutes and 183.7 CPU-minutes (user time) on 8 cores, within the budget of 400
+CPU-minutes of user time there. Every block is on its schematic with estimated wire loads.
 Untrimmed linearity is taken at the comparators' inputs, 20 mismatch seeds a corner, so the comparators' own
 offsets are not in those figures.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| ramp, missing plus sparkle codes | 0 | 0 | all four corners |
-| analog power at 1 GS/s | at most 360 mW | 298.5 mW | tt |
-| comparator, 1 mV to full CMOS level | at most 400 ps | 273.9 ps | slow_cold |
+| full-scale ramp (x = 0 to 64), missing plus sparkle codes | 0 | 0 | each of the four corners |
+| analog power at 1 GS/s | at most 360 mW | 299.7 mW | tt |
+| comparator, 1 mV to full CMOS level, 10 fF encoder load | at most 400 ps | 338.5 ps | slow_cold |
 | npn13G2 VCE, converting | at most 1.5 V | 1.47 V | fast_hot |
-| npn13G2 VCE, model card | at most 1.6 V | 1.72 V, open | slow_cold |
-| npn13G2 VCE, lowest while converting | at least 0.35 V | 0.359 V | slow_cold |
+| npn13G2 VCE, model card | at most 1.6 V | 1.71 V, open | slow_cold |
+| npn13G2 VCE, lowest while converting | at least 0.35 V | 0.358 V | slow_cold |
 | sg13_lv terminals | at most 1.32 V | 1.32 V | fast_hot |
-| ring equations against the operating point, x = 2 to 62 | at most 0.5 mV | 0.019 mV | all four corners |
+| ring equations against the operating point, x = 2 to 62 | at most 0.5 mV | 0.018 mV | all four corners |
 | bias start-up, 1 us and 1 ms ramps | at most 10 us | settled before the ramp ends | all four corners |
-| bias loop phase margin | at least 45 deg | 94.8 deg | slow_cold |
+| bias loop phase margin | at least 45 deg | 94.4 deg | slow_cold |
 | encoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| DCLK setup, hold | at least 100 ps | 493 ps, 439 ps | slow_cold, fast_hot |
-| folder symmetry | at most 5 % | 6.76 %, open | slow_hot |
-| bandwidth, schematic | at least 2 GHz (judged extracted) | 2.57 to 3.48 GHz | slow_cold to fast_hot |
-| DNL before trim | (stretch) | 0.17 to 0.84 LSB | 79 of 80 seeds |
-| INL before trim, best fit | (stretch) | 0.43 to 2.61 LSB | 79 of 80 seeds |
-| comparator offset sigma, 19 comparators of a die | (stretch) | 3.5 to 5.2 mV | two dies at tt and two at slow_hot |
+| DCLK setup, hold | at least 100 ps | 495 ps, 426 ps | slow_cold, fast_hot |
+| folder signs, overrange flags | 0, 0 | 0, 0 | all four corners |
+| folder symmetry | at most 5 % | 3.5 % | slow_hot |
+| bandwidth, schematic | at least 2 GHz (judged extracted) | 2.36 to 3.16 GHz | slow_hot to fast_hot |
+| DNL before trim | (stretch) | 0.12 to 0.95 LSB | 80 of 80 seeds |
+| INL before trim, best fit | (stretch) | 0.38 to 3.06 LSB | 80 of 80 seeds |
+| comparator offset sigma, 19 comparators of a die | (stretch) | 3.0 to 4.7 mV | two dies at tt and two at slow_hot |
 | trimmed DNL and INL, ENOB, model agreement, flow slack | see the specification | not built | `signoff/pending` |
 
-In that run the ramp took 14 to 19 CPU-minutes a corner under the trapezoidal rule at 10 ps (17,419 to
-18,408 accepted steps, 7.8 to 8.2 million npn13G2-steps with 446 devices). Fast_hot seed 12 gave no
-linearity figure, because its transition 63 never crossed within the sweep.
+In that run the ramp took 12 to 15 CPU-minutes a corner under the trapezoidal rule at 10 ps (17,436 to
+18,349 accepted steps, 7.8 to 8.2 million npn13G2-steps with 446 devices). Codes 0 and 63 are 1.26 to 2.04
+LSB wide on the nominal die's DC sweep (note on the end transitions). The mismatch dies differ from those of
+earlier runs, because the string reference added devices ahead of the core in netlist order.
 
 Every bench prints its CPU seconds (`cpu_s`: a command bench's own process with its ngspice runs, a plain
 deck's ngspice analysis time) and how its operating points were found: `analyses`, `operating_points_gmin`
@@ -62,15 +60,15 @@ not met yet (part `operating_point_rule` in `signoff/pending`). In the run above
 
 | Bench | Analyses | Beyond one gmin pass | Solver retries | CPU seconds |
 |---|---|---|---|---|
-| ramp | 1 a corner | 1 a corner | 0 | 866 to 1,158 |
-| bandwidth | 18 to 26 a corner | 16 to 40 | 0 to 8 | 527 to 885 |
-| ring | 2 to 4 a corner | 2, 16 at slow_cold | 0, 2 at slow_cold | 67 to 479 |
-| stress | 1 a corner | 1 a corner | 0 | 146 to 165 |
-| folders | 2 a corner | 0, 4 at slow_cold | 0 | 12 to 45 |
-| linearity, seed 1 | 2 a corner | 0 at tt and slow_hot, 2 or 3 elsewhere | 0 | 8 to 138 a run, all seeds |
-| comparator, timing, comparator offset | 1 a run | 1 a run | none | 19 to 404 |
-| startup | 1 a corner | 0 | none | 52 to 55 |
-| loop | 3 a corner | 0, 3 at slow_cold | none | 0.2 to 0.9 |
+| ramp | 1 a corner | 1 a corner | 0 | 727 to 920 |
+| bandwidth | 18 to 32 a corner | 16 to 58 | 0, 11 at slow_cold, 14 at fast_hot | 393 to 973 |
+| ring | 2 to 6 a corner | 2, 18 at slow_cold, 14 at fast_hot | 0, 2 at slow_cold, 4 at fast_hot | 69 to 477 |
+| stress | 1 a corner | 1 a corner | 0 | 120 to 158 |
+| folders | 2 a corner | 0 at tt and fast_hot, 2 elsewhere | 0 | 11 to 29 |
+| linearity, seed 1 | 2 a corner | 0 at slow_cold, 2 elsewhere | 0 | 9 to 62 a run, all seeds |
+| comparator, timing, comparator offset | 1 a run | 1 a run | none | 20 to 365 |
+| startup | 1 a corner | 0 | none | 63 to 77 |
+| loop | 3 a corner | 0 | none | 0.1 to 0.9 |
 
 Every deck that holds the comparators goes past one pass of gmin stepping at every corner. The note on the
 averaged front end without an operating point by rule gives the cause (gmin stepping leaves every held
