@@ -31,8 +31,8 @@ XF2X TAPN0 TAPN8 M24 M8 VCC VSS NB fold_core_stage
 
 * FOLDER F3, PAIRS AT X = -4 12 28 44 60
 * the pair at -4 does for the bottom what F1's pair at 68 does for the top
-* Both pairs beyond the ends run their preamps without self-heating (0.3 mW a device). At mid-scale
-* their off device sits 0.56 V below its partner, and its empty thermal node stalled Newton at fast_hot.
+* Both pairs beyond the ends run their preamps without self-heating (0.3 mW a device). With it, the
+* ramp at fast_hot lost its time step just after the first clock edge.
 XF3A TAPP0 TAPN18 M28 M12 VCC VSS NB fold_core_stage heat=0
 XF3B TAPP4 TAPN14 M12 M28 VCC VSS NB fold_core_stage
 XF3C TAPP8 TAPN10 M28 M12 VCC VSS NB fold_core_stage
