@@ -10,7 +10,7 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 
 * BIAS
-xbias vcc 0 nb ns bias
+xbias vcc 0 nb ns nptat bias
 .include operating_point.inc
 .nodeset v(nb)={sink_gate}
 

@@ -6,7 +6,7 @@ bias loop: phase margin of the bandgap loop, broken at the follower's gate resis
 * read from a copy of it below. Both sources carry no DC, so the operating point is the macro's own.
 
 vcc vcc 0 {vdd}
-xbias vcc 0 nb ns bias
+xbias vcc 0 nb ns nptat bias
 
 * NB LOAD
 * 250 unit sinks at about 38 fF of gate each (AC at 100 uA, VDS 0.4 to 1 V, tt)

@@ -30,7 +30,27 @@ RCLKN clkn_src clkn 50
 * RESET
 VRST rst_n 0 PWL(0 0 2n 0 2.03n {vddl})
 
-XDUT vcc vddl 0 inp inn clkp clkn rst_n d0 d1 d2 d3 d4 d5 ovr unr dclk quafold
+* TRIM
+* every folder at code 7, which trims nothing
+RTRIM0_0 vddl trim0_0 100
+RTRIM0_1 vddl trim0_1 100
+RTRIM0_2 vddl trim0_2 100
+RTRIM0_3 0 trim0_3 100
+RTRIM1_0 vddl trim1_0 100
+RTRIM1_1 vddl trim1_1 100
+RTRIM1_2 vddl trim1_2 100
+RTRIM1_3 0 trim1_3 100
+RTRIM2_0 vddl trim2_0 100
+RTRIM2_1 vddl trim2_1 100
+RTRIM2_2 vddl trim2_2 100
+RTRIM2_3 0 trim2_3 100
+RTRIM3_0 vddl trim3_0 100
+RTRIM3_1 vddl trim3_1 100
+RTRIM3_2 vddl trim3_2 100
+RTRIM3_3 0 trim3_3 100
+
+XDUT vcc vddl 0 inp inn clkp clkn rst_n d0 d1 d2 d3 d4 d5 ovr unr dclk
++ trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3 quafold
 
 * LOADS
 * one flop pin and a short route on every output
@@ -47,6 +67,7 @@ CDCLK dclk 0 10f
 .include operating_point.inc
 * NS has no nodeset here, unlike the DC decks: with one, ngspice found no operating point at fast_hot.
 .nodeset v(xdut.xana.xfront.xring.tp0)={string_top} v(xdut.xana.xfront.xring.tn0)={string_top} v(xdut.xana.xfront.nb)={sink_gate}
+.nodeset v(xdut.xana.xfront.xring.xtrim0.rail)={trim_rail} v(xdut.xana.xfront.xring.xtrim0.casc)={trim_casc} v(xdut.xana.xfront.xring.xtrim1.rail)={trim_rail} v(xdut.xana.xfront.xring.xtrim1.casc)={trim_casc} v(xdut.xana.xfront.xring.xtrim2.rail)={trim_rail} v(xdut.xana.xfront.xring.xtrim2.casc)={trim_casc} v(xdut.xana.xfront.xring.xtrim3.rail)={trim_rail} v(xdut.xana.xfront.xring.xtrim3.casc)={trim_casc}
 * KLU needs the shunts to get through the operating point at every corner; it cut the step time by a third.
 * The trapezoidal rule at 10 ps and reltol 1e-3 takes under half the steps of Gear at 5 ps and 1e-4. Gear at
 * 10 ps lost its step 60 ps into the run at fast_hot, and the trapezoidal rule did the same 50 ps in at tt

@@ -7,7 +7,7 @@ bias startup: settling of NB, NS, the bandgap voltage and the unit sink currents
 
 * FAST RAMP
 vccf vccf 0 pwl(0 0 {tfast} {vdd})
-xbiasf vccf 0 nbf nsf bias
+xbiasf vccf 0 nbf nsf nptatf bias
 cnbf nbf 0 9.5p
 xloadf vccf nbf 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xsensef df nbf 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -19,7 +19,7 @@ vsensensf dnsf 0 1.0
 
 * SLOW RAMP
 vccs vccs 0 pwl(0 0 {tslow} {vdd})
-xbiass vccs 0 nbs nss bias
+xbiass vccs 0 nbs nss nptats bias
 cnbs nbs 0 9.5p
 xloads vccs nbs 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=4 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xsenses ds nbs 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

@@ -16,7 +16,7 @@ vddl vddl 0 {vddl}
 
 * BIAS
 * the converter's own bias block
-xbias vcc 0 nb ns bias
+xbias vcc 0 nb ns nptat bias
 
 * From an all-zero start the HBTs' self-heating nodes stall Newton, and the bias core is hard
 * to find when cold, so NB gets the converter's nodeset.

@@ -50,8 +50,8 @@ def top_level():
     return "\n".join(lines)
 
 
-def assemble(title, body):
-    header = environment_file("SIGNOFF_HEADER")
+def assemble(title, body, header=None):
+    header = header or environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
     guesses = ROOT / "benches" / "operating_point.inc"
     return f"{title}\n.include {header}\n.include {netlist}\n.include {guesses}\n{top_level()}\n{body}\n.end\n"

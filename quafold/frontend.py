@@ -35,28 +35,57 @@ RINN inn_src inn 50
 TOPS = "{string_top}"
 GATE = "{sink_gate}"
 
-RING = SOURCES + f"""XDUT vcc 0 inp inn {' '.join(RING_NODES)} quafold_ring
+
+def trim_nodesets(path):
+    """Nodesets on the four trim DACs' switch rails and cascode gates under the ring at path."""
+    return " ".join(f"v({path}.xtrim{k}.rail)={{trim_rail}} v({path}.xtrim{k}.casc)={{trim_casc}}" for k in range(4))
+
+# TRIM PINS
+# four bits a folder, least significant first; code 7 trims nothing
+TRIM_PINS = [f"trim{k}_{bit}" for k in range(4) for bit in range(4)]
+ZERO_CODES = (7, 7, 7, 7)
+
+
+def trim_sources(codes=ZERO_CODES):
+    """VDDL and the trim pins held at the four folders' codes."""
+    if len(codes) != 4 or any(int(code) != code or not 0 <= code <= 15 for code in codes):
+        raise ValueError(f"four trim codes from 0 to 15 are needed, not {tuple(codes)}")
+    lines = [f"VTRIM{k}_{bit} trim{k}_{bit} 0 {{{'vddl' if int(code) >> bit & 1 else 0}}}"
+             for k, code in enumerate(codes) for bit in range(4)]
+    return "VDDL vddl 0 {vddl}\n" + "\n".join(lines) + "\n"
+
+
+def ring(codes=ZERO_CODES):
+    """The converter up to the comparators' inputs, swept by VX, with the folders trimmed by the codes."""
+    return SOURCES + trim_sources(codes) + f"""XDUT vcc vddl 0 inp inn {' '.join(RING_NODES)}
++ {' '.join(TRIM_PINS)} quafold_ring
 .nodeset v(xdut.tp0)={TOPS} v(xdut.tn0)={TOPS} v(nb)={GATE} v(xdut.ns)={GATE}
+.nodeset {trim_nodesets("xdut")}
 """
 
+
+RING = ring()
+
 # the whole converter up to the encoder, for operating points that need the comparators as load
-FRONT = SOURCES + f"""VDDL vddl 0 {{vddl}}
-* clock held low through 50 ohm: masters track
+FRONT = SOURCES + trim_sources() + f"""* clock held low through 50 ohm: masters track
 VCLKP clkp_src 0 {{cm-0.2}}
 VCLKN clkn_src 0 {{cm+0.2}}
 RCLKP clkp_src clkp 50
 RCLKN clkn_src clkn 50
-XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS} quafold_analog
+XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS}
++ {' '.join(TRIM_PINS)} quafold_analog
 .nodeset v(xdut.xfront.xring.tp0)={TOPS} v(xdut.xfront.xring.tn0)={TOPS} v(xdut.xfront.nb)={GATE} v(xdut.xfront.xring.ns)={GATE}
+.nodeset {trim_nodesets("xdut.xfront.xring")}
 """
 # nodes of the ring and comparators in that deck
 FRONT_PATH = "xdut.xfront"
 
 
-def sweep(name, vectors, low=-16.0, high=80.0, step=0.25):
+def sweep(name, vectors, low=-16.0, high=80.0, step=0.25, codes=ZERO_CODES, header=None):
     """Sweep x outward from mid-scale, where the operating point is found most easily, and stitch both halves.
     The comparators are left out: their held latches make every DC point a hard one, seven minutes a sweep
-    at slow_cold against under one without them, and their base currents are too small to move a crossing."""
+    at slow_cold against under one without them, and their base currents are too small to move a crossing.
+    A header other than signoff's (the tester's conditions) may be given."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     saved = " ".join(f"({vector})" for vector in vectors)
     control = f"""
@@ -68,10 +97,10 @@ wrdata {name}_high.txt {saved}
 .endc
 """
     try:
-        deck.run(name, deck.assemble(f"quafold {name}: DC sweep up to the comparators", RING + control))
+        deck.run(name, deck.assemble(f"quafold {name}: DC sweep up to the comparators", ring(codes) + control, header))
     except deck.NoOperatingPoint as failure:
         print(f"{name}: {failure}; sweeping again by a slow transient from a supply ramp")
-        return slow_sweep(name, vectors, low, high, step)
+        return slow_sweep(name, vectors, low, high, step, codes, header)
     table = stitch(read_wrdata(folder / f"{name}_low.txt", len(vectors)), read_wrdata(folder / f"{name}_high.txt", len(vectors)))
     return table[0], table[1:]
 
@@ -89,12 +118,12 @@ RAMP = 10e-6
 RATE = 1e-6
 
 
-def slow_sweep(name, vectors, low, high, step):
+def slow_sweep(name, vectors, low, high, step, codes=ZERO_CODES, header=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     start = 2 * RAMP
     bottom = start + (32 - low) * RATE
     stop = bottom + (high - low) * RATE
-    text = RING
+    text = ring(codes)
     for old, new in (("VCC vcc 0 {vdd}", f"VCC vcc 0 PWL(0 0 {RAMP:g} {{vdd}})"),
                      ("VX xs 0 32", f"VX xs 0 PWL(0 32 {start:g} 32 {bottom:g} {low:g} {stop:g} {high:g})"),
                      ("V = {cm} + ", "V = V(vcc)/{vdd}*{cm} + "), ("V = {cm} - ", "V = V(vcc)/{vdd}*{cm} - ")):
@@ -108,7 +137,7 @@ tran 20n {stop:g} 0 20n
 wrdata {name}_slow.txt {saved}
 .endc
 """
-    deck.run(f"{name}_slow", deck.assemble(f"quafold {name}: slow transient sweep up to the comparators", text + control))
+    deck.run(f"{name}_slow", deck.assemble(f"quafold {name}: slow transient sweep up to the comparators", text + control, header))
     table = read_wrdata(folder / f"{name}_slow.txt", len(vectors) + 1)
     rising = table[0] >= bottom
     swept = table[1][rising]

@@ -4,7 +4,7 @@ sg13_lv terminal's settled level at both input extremes and in both clock phases
 import re
 
 from quafold import deck, netlist
-from quafold.frontend import GATE, LSB, OUTPUTS, TOPS
+from quafold.frontend import GATE, LSB, OUTPUTS, TOPS, TRIM_PINS, trim_nodesets, trim_sources
 
 # the input starts at mid-scale, where the operating point converges at every corner, settles at x = -1,
 # crosses the range in 1 ns (about the slew of a full-scale sine at 490 MHz) and settles at x = 65;
@@ -14,8 +14,7 @@ SETTLED = {"low_clock_high": 3.45e-9, "low_clock_low": 3.95e-9, "high_clock_high
 STIMULUS = f"""
 .param cm={{vdd-0.4}}
 VCC vcc 0 {{vdd}}
-VDDL vddl 0 {{vddl}}
-VINP inp_src 0 PWL(0 {{cm}} 1n {{cm-33*{LSB / 2}}} 4n {{cm-33*{LSB / 2}}} 5n {{cm+33*{LSB / 2}}})
+{trim_sources()}VINP inp_src 0 PWL(0 {{cm}} 1n {{cm-33*{LSB / 2}}} 4n {{cm-33*{LSB / 2}}} 5n {{cm+33*{LSB / 2}}})
 VINN inn_src 0 PWL(0 {{cm}} 1n {{cm+33*{LSB / 2}}} 4n {{cm+33*{LSB / 2}}} 5n {{cm-33*{LSB / 2}}})
 RINP inp_src inp 50
 RINN inn_src inn 50
@@ -23,8 +22,10 @@ VCLKP clkp_src 0 PULSE({{cm-0.2}} {{cm+0.2}} 0.485n 30p 30p 470p 1n)
 VCLKN clkn_src 0 PULSE({{cm+0.2}} {{cm-0.2}} 0.485n 30p 30p 470p 1n)
 RCLKP clkp_src clkp 50
 RCLKN clkn_src clkn 50
-XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS} quafold_analog
+XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS}
++ {' '.join(TRIM_PINS)} quafold_analog
 .nodeset v(xdut.xfront.xring.tp0)={TOPS} v(xdut.xfront.xring.tn0)={TOPS} v(xdut.xfront.nb)={GATE}
+.nodeset {trim_nodesets("xdut.xfront.xring")}
 .options method=gear reltol=1e-4
 .tran 2p 8.2n 0 5p
 """
@@ -32,7 +33,7 @@ XDUT vcc vddl 0 inp inn clkp clkn {OUTPUTS} quafold_analog
 
 def devices():
     text = deck.environment_file("SIGNOFF_NETLIST").read_text() + "\n" + deck.top_level()
-    nets = ["vcc", "vddl", "0", "inp", "inn", "clkp", "clkn"] + OUTPUTS.split()
+    nets = ["vcc", "vddl", "0", "inp", "inn", "clkp", "clkn"] + OUTPUTS.split() + TRIM_PINS
     return netlist.flatten(text, "quafold_analog", "xdut", nets)
 
 

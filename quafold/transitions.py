@@ -8,8 +8,8 @@ CODES = 64
 
 
 def fine_transitions(x, comparators):
-    """Comparator m decides transitions m + 16 j. Each crossing goes to the nearest of them; each of the
-    63 transitions must get exactly one."""
+    """Comparator m decides transitions m + 16 j. Each crossing goes to the nearest of them, which is never
+    in doubt for errors under 8 LSB; each of the 63 transitions must get exactly one."""
     levels = np.full(CODES - 1, np.nan)
     for m, signal in enumerate(comparators):
         crossings, _ = zero_crossings(np.asarray(x), np.asarray(signal))
@@ -17,8 +17,6 @@ def fine_transitions(x, comparators):
             nearest = m + 16 * round((level - m) / 16)
             if not 1 <= nearest <= CODES - 1:
                 continue
-            if abs(level - nearest) > 4:
-                raise ValueError(f"comparator {m} crosses at x = {level:.2f}, more than 4 LSB from any of its transitions")
             if not np.isnan(levels[nearest - 1]):
                 raise ValueError(f"transition {nearest} is crossed twice, at {levels[nearest - 1]:.3f} and {level:.3f}")
             levels[nearest - 1] = level
@@ -30,13 +28,14 @@ def fine_transitions(x, comparators):
 
 def linearity(levels):
     """DNL of codes 1..62 against the mean code width; INL against the best straight line and the end points.
-    Returns the largest magnitudes, in LSB of the mean width."""
+    Returns the largest magnitudes, in LSB of the mean width. Transitions out of order leave a code of no
+    or negative width, so its DNL is -1 or below."""
     levels = np.asarray(levels, dtype=float)
     if levels.shape != (CODES - 1,) or not np.all(np.isfinite(levels)):
         raise ValueError("linearity needs 63 finite transition levels")
+    if levels[-1] <= levels[0]:
+        raise ValueError("the last transition does not lie above the first")
     widths = np.diff(levels)
-    if np.any(widths <= 0):
-        raise ValueError("transition levels are not in order")
     mean = (levels[-1] - levels[0]) / (CODES - 2)
     dnl = widths / mean - 1
     codes = np.arange(1, CODES)

@@ -2,6 +2,7 @@
 and the trim codes that cancel them."""
 
 import argparse
+import itertools
 import math
 import sys
 from dataclasses import dataclass
@@ -13,7 +14,11 @@ TRANSITIONS = 63
 FOLDERS = 4
 ZERO_CODE = 7  # the DAC gives (2c - 14) units with its fixed half step, so code 7 is zero
 TOP_CODE = 15
-SHIFT_PER_CODE_LSB = -0.068  # crossing shift per code at tt, in LSB, measured on the averaged core before it joins the converter
+SHIFT_PER_CODE_LSB = -0.274  # fitted offset shift per code at tt, in LSB, on the nominal die
+# A folder's trim current also spreads through the ring to the nodes beside its output, which the fit reads
+# as offsets of its two neighbours, 0.19 of its own shift each (F3 and F0 with opposite signs, through F0's
+# inverse). Measured with the other three folders at the zero code, on the same die.
+NEIGHBOUR_SHARE = 0.19
 
 
 @dataclass
@@ -45,6 +50,20 @@ def weights(n):
 def offset_matrix():
     """Shift of each transition per LSB of each folder's offset: (-1)^j w(n, k), with j = n div 16."""
     return np.array([(-1) ** (n // 16) * weights(n) for n in range(1, TRANSITIONS + 1)])
+
+
+def coupling():
+    """Shift of each fitted offset (row) per unit shift of each folder's own trim (column)."""
+    matrix = np.eye(FOLDERS)
+    for k in range(FOLDERS):
+        matrix[k, (k + 1) % FOLDERS] = matrix[(k + 1) % FOLDERS, k] = NEIGHBOUR_SHARE
+    matrix[0, FOLDERS - 1] = matrix[FOLDERS - 1, 0] = -NEIGHBOUR_SHARE
+    return matrix
+
+
+def left_offsets(offsets, chosen):
+    """The offsets that the codes leave."""
+    return np.asarray(offsets) + SHIFT_PER_CODE_LSB * coupling() @ (np.asarray(chosen, dtype=float) - ZERO_CODE)
 
 
 # LEVELS
@@ -109,25 +128,39 @@ def solve(levels):
 
 
 def codes(fit, warn=None):
-    """The code for each folder whose trim cancels its offset most nearly; a clipped code is warned on stderr."""
+    """The four codes that leave the smallest offsets: each folder's code from the coupled solution, rounded
+    down or up, whichever of the sixteen choices leaves the least sum of squares. A clipped code is warned on
+    stderr."""
     warn = warn or (lambda text: print(text, file=sys.stderr))
-    chosen = []
-    for k, offset in enumerate(fit.offsets):
-        ideal = ZERO_CODE - offset / SHIFT_PER_CODE_LSB
-        code = math.floor(ideal + 0.5)
+    matrix = coupling()
+    ideal = ZERO_CODE - np.linalg.solve(matrix, fit.offsets) / SHIFT_PER_CODE_LSB
+    clipped = {}
+    for k, (offset, code) in enumerate(zip(fit.offsets, ideal)):
         if not 0 <= code <= TOP_CODE:
-            code = min(max(code, 0), TOP_CODE)
-            low, high = sorted((-(TOP_CODE - ZERO_CODE) * SHIFT_PER_CODE_LSB, ZERO_CODE * SHIFT_PER_CODE_LSB))
-            warn(f"trim: warning: F{k} offset {offset:+.3f} LSB is beyond the trim's range of {low:+.3f} to "
-                 f"{high:+.3f} LSB, so its code is clipped to {code}")
-        chosen.append(code)
-    return chosen
+            clipped[k] = min(max(math.floor(code + 0.5), 0), TOP_CODE)
+            warn(f"trim: warning: F{k} needs code {code:.1f} for its offset of {offset:+.3f} LSB, beyond 0 to "
+                 f"{TOP_CODE}, so its code is clipped to {clipped[k]}")
+    # the other folders solved again around the clipped ones
+    free = [k for k in range(FOLDERS) if k not in clipped]
+    if clipped and free:
+        held = np.array([clipped.get(k, ZERO_CODE) - ZERO_CODE for k in range(FOLDERS)], dtype=float)
+        rest = fit.offsets + SHIFT_PER_CODE_LSB * matrix @ held
+        ideal[free] = ZERO_CODE - np.linalg.solve(matrix[np.ix_(free, free)], rest[free]) / SHIFT_PER_CODE_LSB
+    choices = []
+    for k in range(FOLDERS):
+        if k in clipped:
+            choices.append([clipped[k]])
+        else:
+            low = min(max(math.floor(ideal[k]), 0), TOP_CODE)
+            choices.append(sorted({low, min(low + 1, TOP_CODE)}))
+    best = min(itertools.product(*choices), key=lambda chosen: float(np.sum(left_offsets(fit.offsets, chosen) ** 2)))
+    return list(best)
 
 
 def trimmed(fit, chosen):
     """Levels predicted with the codes applied, their residual about the best straight line, and the offsets
     that the codes leave."""
-    left = fit.offsets + (np.asarray(chosen) - ZERO_CODE) * SHIFT_PER_CODE_LSB
+    left = left_offsets(fit.offsets, chosen)
     levels = fit.levels + offset_matrix() @ (left - fit.offsets)
     n = np.arange(1, TRANSITIONS + 1)
     slope, intercept = np.polyfit(n, levels, 1)

@@ -1,10 +1,10 @@
-.subckt bias VCC VSS NB NS
+.subckt bias VCC VSS NB NS NPTAT
 
 * The Brokaw pair holds vbg at its zero-TC level and the follower xmf drives vbg into xrref, so the
 * follower carries vbg / R(rppd). The output mirror copies that current into the NB diode.
 
 * BROKAW CORE
-* 20 uA each at 27 C (PTAT, 15 to 29 uA over the corners), emitter ratio 8 for 54 mV of delta Vbe
+* 21 uA each at 27 C (PTAT, 15 to 29 uA over the corners), emitter ratio 8 for 54 mV of delta Vbe
 xq1 c1 vbg e VSS npn13G2 Nx=1
 xq2 c2 vbg e2 VSS npn13G2 Nx=8
 * 2.7 kohm, delta Vbe / 20 uA
@@ -73,6 +73,11 @@ xmpds fs fs VCC VCC sg13_hv_pmos w=10u l=2u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u 
 xmpos NS fs VCC VCC sg13_hv_pmos w=10u l=2u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmns NS NS VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
+* PTAT OUTPUT
+* A copy of the core current into the diode that the trim DACs' unit cells mirror
+xmpt NPTAT pg VCC VCC sg13_hv_pmos w=7.55u l=2u ng=2 as=2.567p ad=1.4345p ps=16.46u pd=8.31u   ; 16 uA at 27 C from the core's 21 uA
+xmnpt NPTAT NPTAT VSS VSS sg13_hv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; one trim unit cell
+
 * CASCODE BIAS
 * A cascode's copy at 20 uA sets vcasc one Vgs above vbg. Its current returns through xrref and
 * scales the follower's current by 1/1.1, which the trim of xrref includes.
@@ -87,10 +92,11 @@ xmsd su VCC VSS VSS sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xminj x su VCC VCC sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
-* vbg and fd run across the block, NB and NS to its edge
+* vbg and fd run across the block, NB, NS and NPTAT to its edge
 cwvbg vbg VSS 10f
 cwfd fd VSS 10f
 cwnb NB VSS 10f
 cwns NS VSS 10f
+cwnptat NPTAT VSS 10f
 
 .ends bias

@@ -1,12 +1,16 @@
 .subckt quafold VCC VDDL VSS INP INN CLKP CLKN RST_N D0 D1 D2 D3 D4 D5 OVR UNR DCLK
-XANA VCC VDDL VSS INP INN CLKP CLKN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK quafold_analog
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
+XANA VCC VDDL VSS INP INN CLKP CLKN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 quafold_analog
 XENC C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK RST_N
 + D0 D1 D2 D3 D4 D5 OVR UNR VDDL VSS encoder_cosim
 .ends quafold
 
 * the converter up to the encoder's inputs
 .subckt quafold_analog VCC VDDL VSS INP INN CLKP CLKN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 Z K OU DCLK
-XFRONT VCC VSS INP INN CLKP CLKN CP0 CN0 CP1 CN1 CP2 CN2 CP3 CN3 CP4 CN4 CP5 CN5 CP6 CN6 CP7 CN7 CP8 CN8 CP9 CN9 CP10 CN10 CP11 CN11 CP12 CN12 CP13 CN13 CP14 CN14 CP15 CN15 CPZ CNZ CPK CNK CPOU CNOU DOUTP DOUTN quafold_front
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
+XFRONT VCC VDDL VSS INP INN CLKP CLKN CP0 CN0 CP1 CN1 CP2 CN2 CP3 CN3 CP4 CN4 CP5 CN5 CP6 CN6 CP7 CN7 CP8 CN8 CP9 CN9 CP10 CN10 CP11 CN11 CP12 CN12 CP13 CN13 CP14 CN14 CP15 CN15 CPZ CNZ CPK CNK CPOU CNOU DOUTP DOUTN
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 quafold_front
 
 * CML TO CMOS
 XL0 CP0 CN0 C0 VDDL VSS cml2cmos
@@ -34,8 +38,10 @@ XLD DOUTN DOUTP DCLK VDDL VSS cml2cmos
 .ends quafold_analog
 
 * the converter up to the comparators' current outputs
-.subckt quafold_front VCC VSS INP INN CLKP CLKN CP0 CN0 CP1 CN1 CP2 CN2 CP3 CN3 CP4 CN4 CP5 CN5 CP6 CN6 CP7 CN7 CP8 CN8 CP9 CN9 CP10 CN10 CP11 CN11 CP12 CN12 CP13 CN13 CP14 CN14 CP15 CN15 CPZ CNZ CPK CNK CPOU CNOU DOUTP DOUTN
-XRING VCC VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB quafold_ring
+.subckt quafold_front VCC VDDL VSS INP INN CLKP CLKN CP0 CN0 CP1 CN1 CP2 CN2 CP3 CN3 CP4 CN4 CP5 CN5 CP6 CN6 CP7 CN7 CP8 CN8 CP9 CN9 CP10 CN10 CP11 CN11 CP12 CN12 CP13 CN13 CP14 CN14 CP15 CN15 CPZ CNZ CPK CNK CPOU CNOU DOUTP DOUTN
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
+XRING VCC VDDL VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 quafold_ring
 
 * CLOCK
 XCLK CLKP CLKN CKP0 CKP1 CKP2 CKP3 CKP4 CKP5 CKP6 CKP7 CKP8 CKP9 CKP10 CKP11 CKP12 CKP13 CKP14 CKP15 CKP16 CKP17 CKP18
@@ -65,10 +71,11 @@ XCOU OUN OUP CKP18 CKN18 CPOU CNOU VCC VSS NB comparator
 .ends quafold_front
 
 * input buffers, strings, folders and ring: the converter up to the comparators' inputs
-.subckt quafold_ring VCC VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB
+.subckt quafold_ring VCC VDDL VSS INP INN M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31 ZP ZN KP KN OUP OUN NB
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3
 
 * BIAS
-XBIAS VCC VSS NB NS bias
+XBIAS VCC VSS NB NS NPTAT bias
 
 * INPUT BUFFERS AND REFERENCE STRINGS
 XBUFP INP TP0 VCC VSS NB input_buffer
@@ -81,6 +88,13 @@ XCORE TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18
 + M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30 M31
 + VCC VSS NB fold_core
+
+* FOLDER OFFSET TRIM
+* code 7 trims nothing; a higher code lowers the folder's first output against its second
+XTRIM0 TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 M0 M16 VCC VDDL VSS NPTAT trim_dac
+XTRIM1 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 M4 M20 VCC VDDL VSS NPTAT trim_dac
+XTRIM2 TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 M8 M24 VCC VDDL VSS NPTAT trim_dac
+XTRIM3 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 M12 M28 VCC VDDL VSS NPTAT trim_dac
 
 * COARSE FOLDERS
 * Z crosses at x = 32; its second stage is held off by the string's own drop
@@ -97,6 +111,7 @@ XOU TP2 TN16 TP16 TN2 TP1 TP9 OUP OUN VCC VSS NB coarse_folder
 .include input_buffer.sp
 .include ref_string.sp
 .include fold_core.sp
+.include trim_dac.sp
 .include coarse_folder.sp
 .include clock_buffer.sp
 .include comparator.sp

@@ -64,7 +64,19 @@ def test_missing_or_garbled_fails():
     bad[10] = np.nan
     with pytest.raises(ValueError):
         linearity(bad)
+    with pytest.raises(ValueError):
+        linearity(np.full(63, 5.0))
+
+
+def test_transitions_out_of_order_give_a_missing_code():
+    # transitions 21 and 22 swapped: code 20 is 2 LSB wide, code 21 is -1 LSB wide
     backwards = np.arange(1, 64, dtype=float)
     backwards[[20, 21]] = backwards[[21, 20]]
-    with pytest.raises(ValueError):
-        linearity(backwards)
+    assert linearity(backwards)["dnl"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_far_crossing_goes_to_its_nearest_transition():
+    x = np.arange(-16, 80.01, 0.125)
+    levels = fine_transitions(x, ideal_comparators(x, {4: -4.5}))
+    assert levels[52 - 1] == pytest.approx(47.5, abs=0.02)
+    assert levels[36 - 1] == pytest.approx(31.5, abs=0.02)

@@ -31,8 +31,8 @@ def test_committed_cases_match_their_generator():
 
 # KNOWN OFFSETS
 @pytest.mark.parametrize("name, offsets, expected", [
-    ("trim_known.txt", generator.KNOWN, [10, 5, 8, 3]),
-    ("trim_mirror.txt", tuple(-offset for offset in generator.KNOWN), [4, 9, 6, 11]),
+    ("trim_known.txt", generator.KNOWN, [10, 4, 10, 3]),
+    ("trim_mirror.txt", tuple(-offset for offset in generator.KNOWN), [4, 10, 4, 11]),
 ])
 def test_known_offsets_are_recovered(name, offsets, expected):
     fit = trim.solve(trim.read_levels(CASES / name))
@@ -48,26 +48,43 @@ def test_gain_error_leaves_the_codes():
     assert fit.gain == pytest.approx(1.03, abs=1e-4)
     assert fit.common == pytest.approx(0.4, abs=TOLERANCE_LSB)
     assert fit.offsets == pytest.approx(generator.KNOWN, abs=TOLERANCE_LSB)
-    assert trim.codes(fit) == [10, 5, 8, 3]
+    assert trim.codes(fit) == [10, 4, 10, 3]
 
 
-def test_each_folder_moves_only_its_own_code():
+def test_one_folder_offset_moves_its_own_code_and_its_neighbours_back():
+    # the neighbours' codes undo what the ring carries over from the folder's own trim, with the opposite
+    # sign between F3 and F0
     for k in range(4):
         offsets = [0.0] * 4
-        offsets[k] = 0.2
+        offsets[k] = 0.8
         fit = trim.solve(generator.levels(offsets))
         assert fit.offsets == pytest.approx(offsets, abs=TOLERANCE_LSB)
         expected = [7] * 4
         expected[k] = 10
+        for neighbour in ((k - 1) % 4, (k + 1) % 4):
+            expected[neighbour] = 8 if {k, neighbour} == {0, 3} else 6
         assert trim.codes(fit) == expected
 
 
-def test_codes_leave_less_than_half_a_step():
+def test_codes_leave_the_least_offsets_of_their_neighbourhood():
     fit = trim.solve(trim.read_levels(CASES / "trim_known.txt"))
-    _, residual, left = trim.trimmed(fit, trim.codes(fit))
-    step = abs(trim.SHIFT_PER_CODE_LSB)
-    assert np.all(np.abs(left) <= step / 2 + 1e-9)
-    assert np.sqrt(np.mean(residual ** 2)) < step / 2
+    chosen = trim.codes(fit)
+    _, residual, left = trim.trimmed(fit, chosen)
+    best = np.sum(left ** 2)
+    for k in range(4):
+        for step in (-1, 1):
+            other = list(chosen)
+            other[k] += step
+            assert np.sum(trim.left_offsets(fit.offsets, other) ** 2) > best
+    assert np.sqrt(np.mean(residual ** 2)) < abs(trim.SHIFT_PER_CODE_LSB) / 2
+
+
+def test_coupling_is_symmetric_with_the_twist_between_f3_and_f0():
+    matrix = trim.coupling()
+    assert np.allclose(matrix, matrix.T)
+    assert np.allclose(np.diag(matrix), 1.0)
+    assert matrix[0, 1] == matrix[1, 2] == matrix[2, 3] == trim.NEIGHBOUR_SHARE
+    assert matrix[0, 3] == -trim.NEIGHBOUR_SHARE and matrix[0, 2] == matrix[1, 3] == 0.0
 
 
 # RANDOM DIE
@@ -79,9 +96,10 @@ def test_random_offsets_with_transition_noise():
     trimmed_rms = float(np.sqrt(np.mean(residual ** 2)))
     print(f"seed {generator.RANDOM_SEED}: offsets {np.round(truth, 4)} fitted {np.round(fit.offsets, 4)}, "
           f"codes {chosen}, rms residual {fit.rms:.4f} LSB after the fit, {trimmed_rms:.4f} LSB with the codes")
-    # 0.05 LSB of noise on each transition: the fit cannot do better, and rounding adds little
+    # 0.05 LSB of noise on each transition, which the fit cannot remove; rounding leaves each folder within
+    # half a step
     assert fit.rms < 0.08
-    assert trimmed_rms < 0.08
+    assert trimmed_rms < fit.rms + abs(trim.SHIFT_PER_CODE_LSB) / 2
     assert np.all(np.abs(fit.offsets - truth) < 0.05)
 
 
@@ -89,10 +107,11 @@ def test_random_offsets_with_transition_noise():
 def test_offset_beyond_range_is_clipped_and_warned():
     fit = trim.solve(trim.read_levels(CASES / "trim_clipped.txt"))
     warnings = []
-    assert trim.codes(fit, warn=warnings.append) == [8, 0, 15, 7]
+    # F1 and F3 at their limits carry over onto F0 through the ring, and F0's code shares out what is left
+    assert trim.codes(fit, warn=warnings.append) == [10, 0, 7, 15]
     assert warnings == [
-        "trim: warning: F1 offset -0.800 LSB is beyond the trim's range of -0.476 to +0.544 LSB, so its code is clipped to 0",
-        "trim: warning: F2 offset +0.800 LSB is beyond the trim's range of -0.476 to +0.544 LSB, so its code is clipped to 15",
+        "trim: warning: F1 needs code -2.6 for its offset of -2.400 LSB, beyond 0 to 15, so its code is clipped to 0",
+        "trim: warning: F3 needs code 16.6 for its offset of +2.400 LSB, beyond 0 to 15, so its code is clipped to 15",
     ]
 
 
@@ -100,10 +119,10 @@ def test_command_writes_codes_and_warnings(tmp_path):
     out = tmp_path / "codes.txt"
     done = run(CASES / "trim_clipped.txt", "--codes", out)
     assert done.returncode == 0
-    assert out.read_text() == "F0 8\nF1 0\nF2 15\nF3 7\n"
-    assert [line for line in done.stdout.splitlines() if line.startswith("F")] == ["F0 8", "F1 0", "F2 15", "F3 7"]
+    assert out.read_text() == "F0 10\nF1 0\nF2 7\nF3 15\n"
+    assert [line for line in done.stdout.splitlines() if line.startswith("F")] == ["F0 10", "F1 0", "F2 7", "F3 15"]
     assert "rms residual after the fit" in done.stdout and "rms residual with the codes" in done.stdout
-    assert "F1 offset -0.800 LSB" in done.stderr and "F2 offset +0.800 LSB" in done.stderr
+    assert "F1 needs code -2.6" in done.stderr and "F3 needs code 16.6" in done.stderr
 
 
 # BAD INPUT

@@ -9,8 +9,8 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 PERIOD = 32.0
 RANDOM_SEED = 20261
-KNOWN = (0.21, -0.13, 0.08, -0.27)
-CLIPPED = (0.05, -0.80, 0.80, 0.0)
+KNOWN = (0.84, -0.52, 0.32, -1.08)
+CLIPPED = (0.2, -2.4, 0.0, 2.4)
 
 
 def triangle(u):
@@ -54,7 +54,7 @@ def levels(offsets, spacing=1.0, shift=0.0, noise=None):
     places = []
     for n in range(1, 64):
         place = shift + spacing * n
-        places.append(crossing(outputs[n % 16], place - 3.0, place + 3.0))
+        places.append(crossing(outputs[n % 16], place - 4.0, place + 4.0))
     result = np.array(places)
     if noise is not None:
         result = result + noise
@@ -68,7 +68,7 @@ def level_file(values, about):
 
 def random_case():
     generator = np.random.default_rng(RANDOM_SEED)
-    offsets = generator.normal(0.0, 0.12, 4)
+    offsets = generator.normal(0.0, 0.5, 4)
     noise = generator.normal(0.0, 0.05, 63)
     return offsets, noise
 
