@@ -139,7 +139,7 @@ print drains
 
 * ERROR AGAINST TT
 * Drops at tt and VDDL = 1.08 V, measured once with this bench and kept as constants of the design
-compose typical values 3.87120 57.7011 30.8518 30.8518 34.6947 27.0063 61.5273
+compose typical values 4.34435 64.7570 34.6257 34.6257 38.9387 30.3099 69.0504
 let scale = typical * {$low}.kelvin / 300.15
 let error_low = vecmax(abs({$low}.drop / scale - 1))
 let error_high = vecmax(abs(drop / scale - 1))

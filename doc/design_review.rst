@@ -100,7 +100,7 @@ Second review
      - A 3 % full-scale gain error is read by a four-offset trim solver as folder offsets of 0.2 to 0.3 LSB.
      - major
      - The solver fits a common offset and gain with the four folder offsets and discards both.
-     - still to come with ``make trim``, with a pytest case of a 3 % gain error and known offsets
+     - ``tests/test_trim.py``, a 3 % gain error with known offsets
    * - C3
      - Linearity and bandwidth rows could pass on the schematic although the specification judges the extracted core.
      - major
@@ -115,8 +115,8 @@ with a common offset, a gain and the four folder offsets, which is the most a pe
 come from the review of the revised plan. The averaged core and the trim DACs that answer most of them were
 built and then held back from the converter, because ngspice found no operating point for many of its decks at
 105 C and the run overran its CPU budget. That work is in the history. The strings' extra segments and their
-own current reference have since joined the converter, and the rows below say what the converter as it stands
-has.
+own current reference have since joined the converter, and so have trim DACs of a new design, and the rows
+below say what the converter as it stands has.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +138,10 @@ has.
      - A trim solved at tt and held as a V/R current leaves INL of up to 1.42 LSB at slow_hot, because the
        folder offsets and the ring's slope both move with temperature.
      - major
-     - Open. A PTAT trim current from the bandgap core is in the held-back ``trim_dac``.
-     - rows ``dnl`` and ``inl`` pending, part ``trim`` pending
+     - The trim current is a PTAT copy of the bandgap core's current. One code is worth about 1.8 times as
+       many LSB at slow_hot as at tt, against folder offsets 1.7 times larger.
+     - ``linearity`` bench, 20 seeds at every corner, printing the trim's shift per code against tt; rows
+       ``dnl`` and ``inl`` pending until the core is drawn
    * - S3
      - Transitions 1 and 63 sit 0.34 LSB inside their places on every seed, because F1 to F3 have no fold
        beyond the ends.
@@ -173,15 +175,18 @@ has.
      - Four trim bits over a range of 8 sigma leave 1.2 mV of rounding, and a steered DAC with no zero code
        leaves a perfect folder one unit off.
      - critical
-     - The solver (``quafold/trim.py``) fits a common offset and gain with the four folder offsets and
-       rounds to codes with code 7 as the zero. The DAC with its fixed half step is held back.
-     - ``tests/test_trim.py``, known and random offsets, printing the residual; part ``trim`` pending
+     - A fixed unit makes code 7 the zero. The unit (18 uA at 27 C) makes the 7 codes below the zero reach
+       4 sigma of the folder offsets at tt. The solver fits a common offset and gain with the four folder
+       offsets and solves the codes together through the ring's coupling between neighbouring folders.
+     - ``tests/test_trim.py``, known and random offsets, printing the residual; ``linearity`` bench
    * - T2
      - With the switch gates on VDDL = 1.08 V at -40 C, the trim cells keep about 0.27 V and give 12 % less
        current than at tt, and VDDL moves the trim.
      - major
-     - Open. Switch gates on a rail of about 2 V through hv level shifters are in the held-back ``trim_dac``.
-     - part ``trim`` pending
+     - The switch gates swing to a rail of 2.2 to 2.4 V from VCC through ratioed hv level shifters, and the
+       cells sit under cascodes biased so that their drains follow the NPTAT diode. The current stays
+       within 1.5 % of its PTAT value at the four corners and within 1.5 % at the eight crossed corners.
+     - ``trim_dac`` bench at every corner: row ``trim_current``
    * - T3
      - Taps one segment lower add 31 mV to every preamp's VCE, where slow_cold already reaches 1.72 V
        against the model card's 1.6 V.
@@ -193,7 +198,8 @@ has.
      - Two more segments lower the string's pole from 4.9 to 3.9 GHz and the trim adds load at the folder
        outputs, while only 61.5 mW remains under the power row.
      - critical
-     - The margin won in S6 costs no power. The strings are extended, and the trim is not built yet.
+     - The margin won in S6 costs no power. The strings are extended. The trim DACs add about 5 fF a folder
+       output and took the schematic's bandwidth at slow_hot from 2.36 to 2.31 GHz.
      - ``bandwidth`` bench; ``ramp`` bench: row ``analog_power``
    * - T5
      - 702 npn13G2 at the revised plan's counts would take about 33 minutes a corner in the ramp.

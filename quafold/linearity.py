@@ -77,11 +77,13 @@ def main():
         print("trim_shift_against_tt = %.3f" % (step / trim.SHIFT_PER_CODE_LSB))
     elif all(code == trim.ZERO_CODE for code in codes):
         print("every folder sits at the zero code, so the trim's shift per code is not seen")
-    print("dnl_lsb = %.4f" % after["dnl"])
-    print("inl_lsb = %.4f" % after["inl"])
-    print("inl_endpoint_lsb = %.4f" % after["inl_endpoint"])
-    source = "extracted" if deck.drawn("fold_core") else "schematic"
-    print(f"fold_core is the {source} netlist; every sweep stops at the comparators' inputs")
+    # The trimmed rows are judged on the drawn core alone, so the schematic's figures go under other names.
+    drawn = deck.drawn("fold_core")
+    name = "" if drawn else "_schematic"
+    print(f"dnl{name}_lsb = %.4f" % after["dnl"])
+    print(f"inl{name}_lsb = %.4f" % after["inl"])
+    print(f"inl_endpoint{name}_lsb = %.4f" % after["inl_endpoint"])
+    print(f"fold_core is the {'extracted' if drawn else 'schematic'} netlist; every sweep stops at the comparators' inputs")
 
 
 if __name__ == "__main__":

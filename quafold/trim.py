@@ -14,7 +14,7 @@ TRANSITIONS = 63
 FOLDERS = 4
 ZERO_CODE = 7  # the DAC gives (2c - 14) units with its fixed half step, so code 7 is zero
 TOP_CODE = 15
-SHIFT_PER_CODE_LSB = -0.274  # fitted offset shift per code at tt, in LSB, on the nominal die
+SHIFT_PER_CODE_LSB = -0.309  # fitted offset shift per code at tt, in LSB, on the nominal die
 # A folder's trim current also spreads through the ring to the nodes beside its output, which the fit reads
 # as offsets of its two neighbours, 0.19 of its own shift each (F3 and F0 with opposite signs, through F0's
 # inverse). Measured with the other three folders at the zero code, on the same die.

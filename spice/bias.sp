@@ -75,7 +75,7 @@ xmns NS NS VSS VSS sg13_hv_nmos w=10u l=1u ng=2 m=2 as=3.4p ad=1.9p ps=21.36u pd
 
 * PTAT OUTPUT
 * A copy of the core current into the diode that the trim DACs' unit cells mirror
-xmpt NPTAT pg VCC VCC sg13_hv_pmos w=7.55u l=2u ng=2 as=2.567p ad=1.4345p ps=16.46u pd=8.31u   ; 16 uA at 27 C from the core's 21 uA
+xmpt NPTAT pg VCC VCC sg13_hv_pmos w=8.5u l=2u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u   ; 18 uA at 27 C from the core's 21 uA
 xmnpt NPTAT NPTAT VSS VSS sg13_hv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; one trim unit cell
 
 * CASCODE BIAS

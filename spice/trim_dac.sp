@@ -53,7 +53,7 @@ xml3p sp3 tb3 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * CASCODES
 * Two fingers around one drain, 4 to 6 fF on each folder output
-xmcp OUTP CASC cp VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; keeps the cells' drains above 0.75 V at 16 units
+xmcp OUTP CASC cp VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; keeps the cells' drains above 0.75 V with 16 units on one side
 xmcn OUTN CASC cn VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; as xmcp
 
 * SWITCHES

@@ -31,8 +31,8 @@ def test_committed_cases_match_their_generator():
 
 # KNOWN OFFSETS
 @pytest.mark.parametrize("name, offsets, expected", [
-    ("trim_known.txt", generator.KNOWN, [10, 4, 10, 3]),
-    ("trim_mirror.txt", tuple(-offset for offset in generator.KNOWN), [4, 10, 4, 11]),
+    ("trim_known.txt", generator.KNOWN, [10, 4, 9, 4]),
+    ("trim_mirror.txt", tuple(-offset for offset in generator.KNOWN), [4, 10, 5, 10]),
 ])
 def test_known_offsets_are_recovered(name, offsets, expected):
     fit = trim.solve(trim.read_levels(CASES / name))
@@ -48,7 +48,7 @@ def test_gain_error_leaves_the_codes():
     assert fit.gain == pytest.approx(1.03, abs=1e-4)
     assert fit.common == pytest.approx(0.4, abs=TOLERANCE_LSB)
     assert fit.offsets == pytest.approx(generator.KNOWN, abs=TOLERANCE_LSB)
-    assert trim.codes(fit) == [10, 4, 10, 3]
+    assert trim.codes(fit) == [10, 4, 9, 4]
 
 
 def test_one_folder_offset_moves_its_own_code_and_its_neighbours_back():
@@ -110,8 +110,8 @@ def test_offset_beyond_range_is_clipped_and_warned():
     # F1 and F3 at their limits carry over onto F0 through the ring, and F0's code shares out what is left
     assert trim.codes(fit, warn=warnings.append) == [10, 0, 7, 15]
     assert warnings == [
-        "trim: warning: F1 needs code -2.6 for its offset of -2.400 LSB, beyond 0 to 15, so its code is clipped to 0",
-        "trim: warning: F3 needs code 16.6 for its offset of +2.400 LSB, beyond 0 to 15, so its code is clipped to 15",
+        "trim: warning: F1 needs code -1.5 for its offset of -2.400 LSB, beyond 0 to 15, so its code is clipped to 0",
+        "trim: warning: F3 needs code 15.5 for its offset of +2.400 LSB, beyond 0 to 15, so its code is clipped to 15",
     ]
 
 
@@ -122,7 +122,7 @@ def test_command_writes_codes_and_warnings(tmp_path):
     assert out.read_text() == "F0 10\nF1 0\nF2 7\nF3 15\n"
     assert [line for line in done.stdout.splitlines() if line.startswith("F")] == ["F0 10", "F1 0", "F2 7", "F3 15"]
     assert "rms residual after the fit" in done.stdout and "rms residual with the codes" in done.stdout
-    assert "F1 needs code -2.6" in done.stderr and "F3 needs code 16.6" in done.stderr
+    assert "F1 needs code -1.5" in done.stderr and "F3 needs code 15.5" in done.stderr
 
 
 # BAD INPUT

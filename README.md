@@ -4,16 +4,21 @@ Quafold is a 6-bit, 1 GS/s folding and interpolating ADC hard macro for IHP SG13
 receive path of an optical-link chip. It converts a 1.0 Vpp differential input with four cascaded-pair
 folders (folding factor 4), a resistor interpolation ring that makes sixteen phases from four, nineteen
 master-slave CML comparators and a pipelined Gray-code encoder. Production trim of the four folder offsets
-is to hold static linearity to half an LSB; its solver is built, its DACs not yet. The comparators' own
-offsets, which no folder trim removes, already take DNL past half an LSB as built: 3.0 to 4.7 mV sigma is
-0.17 to 0.36 LSB a transition at the ring's slope (18 mV per LSB at tt, 13 at slow_hot), and adjacent
-transitions are decided by different comparators.
+is to hold static linearity to half an LSB. Each fine folder has a 4-bit DAC of PTAT current on its loads,
+set by the TRIM pins, and `make trim` solves the codes from a tester's slow ramp at typical and 27 C. As
+built, the trim leaves more than half an LSB of INL on many dies. Every preamp and folding pair is one
+npn13G2 a side, and the residual that no folder trim removes is 0.10 to 0.37 LSB rms at tt. The
+comparators' own offsets, which no folder trim removes either, come on top: 3.0 to 4.7 mV sigma is 0.17 to
+0.36 LSB a transition at the ring's slope (18 mV per LSB at tt, 13 at slow_hot), and adjacent transitions
+are decided by different comparators.
 
 ```
 INP,INN -> input followers -> differential rppd strings -> 19 taps -+-> fine folders F0..F3 -> ring -> 16 comparators -+
                                                                      +-> coarse folders Z, K, OU --------> 3 comparators ---+
+TRIM0..TRIM3[3:0] -> trim DACs (PTAT unit) on the folder loads
 CLKP,CLKN -> clock receiver and CML tree -> master-slave latches -> hv PMOS outputs -> CML-to-CMOS (VDDL) --------------+-> encoder -> D[5:0], OVR, UNR, DCLK
-bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block; string reference (NS) -> string sinks
+bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block; string reference (NS) -> string sinks;
+      PTAT unit (NPTAT) -> trim DACs
 ```
 
 ## Results
@@ -87,8 +92,24 @@ slave latch at its metastable balance) and the nodesets tried so far.
 | D[5:0] | out | VDDL CMOS | Gray code, five DCLK cycles after the sample; the first four words after RST_N rises are not samples |
 | OVR, UNR | out | VDDL CMOS | over and under range; D holds 63 or 0 |
 | DCLK | out | VDDL CMOS | data clock, the inverted sample clock through a replica of the data path |
+| TRIM0[3:0] .. TRIM3[3:0] | in | VDDL CMOS, static | trim code of fine folder F0 .. F3, offset binary |
 
-The trim pins TRIM0..TRIM3[3:0] come with the trim.
+## Trim
+
+Each fine folder's two loads carry a `trim_dac`. Its 16 unit cells of PTAT current (18 uA at 27 C) and one
+fixed unit are steered onto the folder outputs, so code c sinks c + 1 units from the first output and
+15 - c from the second. Code 7 trims nothing and every code draws the same total, so the outputs' common
+mode does not move with the code. One code step moves the folder's fitted offset by -0.309 LSB at tt, and
+each neighbouring folder's by 0.19 of that through the ring (opposite in sign between F3 and F0, through
+F0's inverse). The folder offsets had 0.53 and 0.55 LSB sigma at tt over two sets of 20 dies, so the 7 codes
+below the zero and the 8 above reach -2.16 and +2.47 LSB, 4 sigma or more.
+
+`make trim LEVELS=file` reads the 63 transition levels, in LSB, that a tester takes from a slow ramp at
+typical and 27 C. It fits a common offset, a gain and the four folder offsets, solves the four codes
+together through the ring's coupling, and writes them (`CODES=file` keeps a copy). A code that would fall
+outside 0 to 15 is clipped with a warning. The codes are then held at every corner. Because the trim
+current is PTAT and the ring's slope falls when hot, one code is worth about 1.8 times as many LSB at
+slow_hot as at tt, against folder offsets that grow 1.7 times.
 
 ## Use
 
@@ -101,8 +122,8 @@ export PATH=$PWD/.venv/bin:$PATH
 
 `make ramp` runs the whole macro at typical, transistors and encoder together, converting a 128-sample
 ramp through 50 ohm at 1 GS/s (`CORNER=slow_cold` picks another corner). `make test` runs the Python tests,
-then `signoff run` on every configuration in `signoff/`. `make ft` rebuilds the npn13G2 tables in `doc/ft/`. `make trim LEVELS=file` reads the 63
-transition levels that a tester takes at typical and 27 C and writes the four folder trim codes.
+then `signoff run` on every configuration in `signoff/`. `make ft` rebuilds the npn13G2 tables in `doc/ft/`. `make trim LEVELS=file` writes the four
+folder trim codes (section Trim).
 
 The project needs `signoff`, the sign-off tool installed on the design machines, beside ngspice 45 (with
 d_cosim), Icarus Verilog and Python 3.11. Only a run whose last line is SIGNOFF PASS is signed off. Items not

@@ -12,7 +12,9 @@ inverse. The folder opposite moved by under 0.003. Alternating codes therefore l
 on F1 and F2 and gained it back as an error on F0 and F3.
 
 Fix: the solver carries the coupling as a matrix (1 on the diagonal, 0.19 beside it, -0.19 between F3 and
-F0) with the shift per code of -0.274 LSB measured in the same runs. It solves the four codes together,
+F0) with the shift per code measured in the same way. With the unit raised from 16 to 18 uA, so that 7 codes
+below the zero reach 4 sigma of the folder offsets, the shift is -0.309 LSB a code and the coupling 0.186 to
+0.191 (runs push18-0 to push18-3 on the die of lin-tt2). It solves the four codes together,
 re-solves the others around any code that clips, and takes whichever of the neighbouring whole codes leaves
 the least sum of squared offsets. The linearity bench reads the shift per code back at each corner through
 the same matrix.
