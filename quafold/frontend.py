@@ -36,10 +36,6 @@ TOPS = "{string_top}"
 GATE = "{sink_gate}"
 
 
-def trim_nodesets(path):
-    """Nodesets on the four trim DACs' switch rails and cascode gates under the ring at path."""
-    return " ".join(f"v({path}.xtrim{k}.rail)={{trim_rail}} v({path}.xtrim{k}.casc)={{trim_casc}}" for k in range(4))
-
 # TRIM PINS
 # four bits a folder, least significant first; code 7 trims nothing
 TRIM_PINS = [f"trim{k}_{bit}" for k in range(4) for bit in range(4)]
@@ -53,6 +49,11 @@ def trim_sources(codes=ZERO_CODES):
     lines = [f"VTRIM{k}_{bit} trim{k}_{bit} 0 {{{'vddl' if int(code) >> bit & 1 else 0}}}"
              for k, code in enumerate(codes) for bit in range(4)]
     return "VDDL vddl 0 {vddl}\n" + "\n".join(lines) + "\n"
+
+
+def trim_nodesets(path):
+    """Nodesets on the four trim DACs' switch rails and cascode gates under the ring at path."""
+    return " ".join(f"v({path}.xtrim{k}.rail)={{trim_rail}} v({path}.xtrim{k}.casc)={{trim_casc}}" for k in range(4))
 
 
 def ring(codes=ZERO_CODES):
