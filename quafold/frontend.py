@@ -97,8 +97,12 @@ dc VX 32 {high} {step}
 wrdata {name}_high.txt {saved}
 .endc
 """
+    text = deck.assemble(f"quafold {name}: DC sweep up to the comparators", ring(codes) + control, header)
+    # Sparse LU is left out here: with the trim DACs it took up to 8 minutes to fail where KLU had, and the
+    # slow sweep, which needs no operating point but the unpowered one, took 2 to 3.
+    tries = [(label, variant) for label, variant in deck.solver_tries(name, text) if label.startswith("KLU")]
     try:
-        deck.run(name, deck.assemble(f"quafold {name}: DC sweep up to the comparators", ring(codes) + control, header))
+        deck.run(name, text, tries=tries)
     except deck.NoOperatingPoint as failure:
         print(f"{name}: {failure}; sweeping again by a slow transient from a supply ramp")
         return slow_sweep(name, vectors, low, high, step, codes, header)
