@@ -76,6 +76,17 @@ def attempt(folder, name, text):
     return log, failure[0].strip() if failure else None
 
 
+def summary(failure):
+    """A plain phrase for a failed try. signoff reads ngspice's own error text in a bench's output as the
+    bench's failure, even where a later try succeeds, so the retry line must not quote it."""
+    text = failure.lower()
+    if "timestep" in text:
+        return "time step lost"
+    if NO_OPERATING_POINT.search(failure) or "could not be simulated" in text:
+        return "no operating point"
+    return "ngspice stopped"
+
+
 def solver_tries(name, text):
     """The deck under each solver in turn, its options placed just ahead of the control block."""
     if CONTROL not in text:
@@ -96,7 +107,7 @@ def run(name, text, tries=None, retry=NO_OPERATING_POINT):
             return log
         if number + 1 < len(tries) and retry.search(log):
             (folder / f"{name}.log").rename(folder / f"{name}_{number}.log")
-            print(f"{name}: failed under {label} ({failure}; log {name}_{number}.log); running again")
+            print(f"{name}: failed under {label} ({summary(failure)}; log {name}_{number}.log); running again")
             TALLY["retried"] += 1
             continue
         lost = NO_OPERATING_POINT.search(log)

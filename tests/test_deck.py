@@ -22,6 +22,8 @@ elif title == "no point at all":
     print("AC operating point failed -")
 elif title == "missing vector":
     print("Error: no such vector v(out)")
+elif title == "step lost under klu" and solver == "klu":
+    print("doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-22: trouble with node 'a'")
 elif title == "crash":
     sys.exit(3)
 print("solved under " + solver)
@@ -138,3 +140,12 @@ def test_slow_sweep_without_its_table_fails(sweep_bench):
 def test_retry_message_starts_no_line_with_the_error(ngspice, capsys):
     deck.run("retry", body("no point under klu"))
     assert not any(line.lstrip().startswith("Error") for line in capsys.readouterr().out.splitlines())
+
+
+def test_retry_message_quotes_no_ngspice_error(ngspice, capsys):
+    tries = [(label, body("step lost under klu").replace(deck.CONTROL, f"{options}\n{deck.CONTROL}", 1))
+             for label, options in deck.SOLVERS]
+    deck.run("step", tries[0][1], tries=tries, retry=deck.re.compile("imestep too small"))
+    printed = capsys.readouterr().out
+    assert "time step lost" in printed and "under sparse LU" in printed
+    assert "timestep too small" not in printed.lower() and "Error" not in printed
