@@ -185,7 +185,8 @@ below say what the converter as it stands has.
      - major
      - The switch gates swing to a rail of 2.2 to 2.4 V from VCC through ratioed hv level shifters, and the
        cells sit under cascodes biased so that their drains follow the NPTAT diode. The current stays
-       within 1.5 % of its PTAT value at the four corners and within 1.5 % at the eight crossed corners.
+       within 1.43 to 1.52 % of its PTAT value at the four corners and 0.99 to 1.47 % at the eight
+       crossed corners, most of it from the folder loads' contact heads.
      - ``trim_dac`` bench at every corner: row ``trim_current``
    * - T3
      - Taps one segment lower add 31 mV to every preamp's VCE, where slow_cold already reaches 1.72 V
