@@ -28,7 +28,8 @@ Figures from the whole `signoff run` of commit 2d892ce by `.ci/run` in a clean c
 CPU-minutes of user time there. That run ended in SIGNOFF FAIL for one reason: at fast_hot the ramp lost
 its step under the trapezoidal rule and ran again under Gear, as designed, and its retry line quoted
 ngspice's "Timestep too small", which signoff reads as the bench's failure. The second run itself gave
-every code with no sparkle. Commit 1165cc0 words that line plainly; it has not had a whole run of its own.
+every code with no sparkle. Commit 1165cc0 words that line plainly, and its ramp at fast_hot alone (signoff sim) then met both ramp rows
+with no error; it has not had a whole run of its own.
 Every block is on its schematic with estimated wire loads. Linearity is taken at the comparators' inputs,
 20 mismatch seeds a corner, so the comparators' own offsets are not in those figures.
 
