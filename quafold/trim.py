@@ -143,8 +143,7 @@ def codes(fit, warn=None):
     # the other folders solved again around the clipped ones
     free = [k for k in range(FOLDERS) if k not in clipped]
     if clipped and free:
-        held = np.array([clipped.get(k, ZERO_CODE) - ZERO_CODE for k in range(FOLDERS)], dtype=float)
-        rest = fit.offsets + SHIFT_PER_CODE_LSB * matrix @ held
+        rest = left_offsets(fit.offsets, [clipped.get(k, ZERO_CODE) for k in range(FOLDERS)])
         ideal[free] = ZERO_CODE - np.linalg.solve(matrix[np.ix_(free, free)], rest[free]) / SHIFT_PER_CODE_LSB
     choices = []
     for k in range(FOLDERS):
