@@ -82,7 +82,7 @@ def summary(failure):
     text = failure.lower()
     if "timestep" in text:
         return "time step lost"
-    if NO_OPERATING_POINT.search(failure):
+    if NO_OPERATING_POINT.search(failure) or "could not be simulated" in text:
         return "no operating point"
     return "ngspice stopped"
 
