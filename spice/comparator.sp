@@ -34,9 +34,16 @@ xrsn VCC SN VSS rppd w=2u l=7.19u
 
 * The slave nodes jump by 0.2 V when the slave opens, and the track pair's Cbc carries that
 * into the master in favour of the previous decision, 0.6 to 0.9 mV referred to the input.
-* The cross capacitors, the smallest MIM allowed, cancel all but 0.1 mV of it.
-xcnp SP MP cap_cmim w=1.14u l=1.14u
-xcnn SN MN cap_cmim w=1.14u l=1.14u
+* Each cross device is the track pair's twin, so its Cbc, the same junction, crosses from the
+* other slave node and cancels the kick at every HBT corner. Two MIM capacitors did this before
+* and left the decision held with wcs HBT against bcs MIM. A 3 uA sink, as under the master's
+* idle pairs, keeps each twin conducting: with its emitter on its base and no current, ngspice
+* found no operating point at slow_cold. Its collector current is the sink's on either side, so
+* it adds no differential signal, and its Cbe is bootstrapped by the emitter.
+xcnp SP MP EDP VSS npn13G2 Nx=1 selft=0
+xcnn SN MN EDN VSS npn13G2 Nx=1 selft=0
+xmdp EDP NB VSS VSS sg13_hv_nmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdn EDN NB VSS VSS sg13_hv_nmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CLOCK PAIRS
 * Pair A tracks the master while CKP is low and regenerates it while CKP is high. Pair B
