@@ -293,3 +293,28 @@ converter as it stands has.
      - The followers' 30 ohm collector resistor; a DC check outside signoff of the followers at x = -16 and 80 gave 0.53
        to 1.40 V at every corner.
      - part ``overrange_headroom`` pending
+
+Crossed corners
+---------------
+
+The X rows come from each block's shortest bench run at corners that pair the device families, the supplies
+and the temperature otherwise than the locked corners do (note on the crossed corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With ss MOS and wcs HBT against bcs rppd and MIM (27 C, 3.3 V), a -0.1 mV decision after a +500 mV
+       one repeats the previous decision: the MIM cross capacitors cancel less of the slave's kick through
+       the track pair's Cbc than at tt, where they cancel more than all of it.
+     - major
+     - The cross devices are twins of the slave track pair on 3 uA sinks, so the junction that cancels is
+       the junction that kicks at every HBT corner (note on the comparator that held its previous decision
+       at the P4 crossing).
+     - ``timing_p4`` bench at that crossing: rows ``dclk_setup_p4`` and ``dclk_hold_p4``

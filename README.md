@@ -69,8 +69,14 @@ Codes 0 and 63 are 1.26 to 2.04 LSB wide on the nominal die's DC sweep (note on 
 mismatch dies differ from those of earlier runs, because the bias block's PTAT output added devices ahead
 of the core in netlist order.
 
-Outside CI, each block's shortest bench ran at eight crossed corners (note on the crossed corners). All
-passed but the DCLK timing bench with ss MOS, wcs HBT and bcs passives, which is an open item.
+Outside CI, each block's shortest bench ran at twelve crossed corners, which pair the device families, the
+supplies and the temperature otherwise than the locked corners (note on the crossed corners). At ss MOS and
+wcs HBT against bcs rppd and MIM the comparator once repeated its previous decision, because its MIM kick
+cancellation did not follow the HBT's Cbc. Twin HBTs now cancel the kick, every crossing passes on commit
+68a51fe, and the bench `timing_p4` keeps that crossing in CI with rows dclk_setup_p4 and dclk_hold_p4
+(502.2 and 426.7 ps in a `signoff sim` run of that commit). The comparator's resolve time is judged at
+slow_cold alone, as the specification sets it; it was 398.0 ps at ss, 105 C and 3.6 V, and 430.9 ps at
+slow_hot, which no row judges.
 
 Every bench prints its CPU seconds (`cpu_s`: a command bench's own process with its ngspice runs, a plain
 deck's ngspice analysis time) and how its operating points were found: `analyses`, `operating_points_gmin`

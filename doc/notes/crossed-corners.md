@@ -6,12 +6,11 @@ VDDL from 1.08 to 1.32 V and -40 to 105 C, so other pairings are possible. Befor
 closed, each block's shortest bench was run once at the crossings below, outside CI, on the nominal die
 (`--samples 0`).
 
-Every figure in the tables below comes from commit d38218b, run from a separate work tree of that commit.
-The circuits and decks are unchanged from there to cd35bc3, which only reordered Python and added tests.
-At d38218b the bias block has a PTAT output (xmpt, xmnpt) sized for a trim unit of 18 uA, four trim DACs
-sit on the fine folder outputs with their TRIM pins at code 7, and the start-up bench watches one trim unit
-cell on NPTAT with the four trim DACs' gate load. The earlier rounds at ac6d557 and 5b9bc1a are quoted only
-where this round repeats them.
+Two rounds were run. The first, on d38218b, found one failure: the comparator repeated its previous
+decision in the timing bench at P4. The second, on 68a51fe, where that is mended (note on the comparator
+that held its previous decision at the P4 crossing), ran the comparator and timing benches again at every
+crossing and all six benches at four more crossings, C, D, SF and FS. Its results come first; the first
+round's sections follow as they were written.
 
 ## Crossings
 
@@ -26,8 +25,91 @@ where this round repeats them.
 | P4 | ss | wcs | bcs | 27 C | 3.3 V | 1.2 V |
 | P5 | ff | bcs | wcs | 27 C | 3.3 V | 1.2 V |
 | P6 | ff | bcs | bcs | 27 C | 3.3 V | 1.2 V |
+| C | ss | wcs | wcs | 105 C | 3.6 V | 1.32 V |
+| D | ff | bcs | bcs | -40 C | 3.0 V | 1.08 V |
+| SF | sf (diode tt) | typ | typ | 27 C | 3.3 V | 1.2 V |
+| FS | fs (diode tt) | typ | typ | 27 C | 3.3 V | 1.2 V |
 
-## Method
+C and D are the two pairings of process, temperature and supply that A and B leave out: slow and hot at high
+supply, fast and cold at low supply. SF and FS cross the NMOS against the PMOS, which the level shifters,
+the CML-to-CMOS converters and the trim DACs' switches see. The crossings are the table `CROSSINGS` of
+`quafold/crossing.py`.
+
+## Second round, on 68a51fe
+
+### Method
+
+`python3 -m quafold.crossing DECK CROSSING` rewrites signoff's header to the crossing's process sections,
+temperature and supplies, keeping the die's seed and mismatch, and runs the plain deck `benches/DECK.sp`
+under it once, as signoff runs it at a locked corner. CI runs it for the timing deck at P4 (bench
+`timing_p4`, rows dclk_setup_p4 and dclk_hold_p4). For this round it ran by hand from the work tree at
+68a51fe, with `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` on the header and cells of signoff's folder bench at tt
+(run cx-folders-tt, which holds all nine cells), `SIGNOFF_DIR` on each run's own folder and the kit's
+`.spiceinit` copied into it. The folder bench ran as `python3 -m quafold.folders` with `SIGNOFF_HEADER` on
+the header rewritten by the same function. The tt references are signoff's own runs of 68a51fe
+(k-comparator-tt, e-timing-tt). Every run has its folder under `/tmp/runs/s26/cx`, named bench-crossing.
+Six ran at once, beside a ramp for part of the time, so their CPU seconds are those of a loaded machine.
+
+### Results
+
+| Bench | Figure | Limit | tt | A | B | C | D | P1 | P2 | P3 | P4 | P5 | P6 | SF | FS |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| comparator | resolve_ps | at most 400 ps, judged at slow_cold | 300.8 | 303.7 | 292.9 | 398.0 | 242.3 | 301.7 | 301.2 | 346.7 | 353.3 | 259.7 | 253.0 | 300.9 | 301.8 |
+| timing | setup_ps | at least 100 ps | 495.7 | 494.1 | 496.1 | 490.9 | 494.9 | 493.4 | 498.6 | 494.8 | 502.2 | 491.4 | 495.4 | 498.3 | 493.7 |
+| timing | hold_ps | at least 100 ps | 452.0 | 450.0 | 453.5 | 403.0 | 478.7 | 456.9 | 445.7 | 443.9 | 426.7 | 468.7 | 462.1 | 446.3 | 455.0 |
+
+| Bench | Figure | Limit | C | D | SF | FS |
+|---|---|---|---|---|---|---|
+| loop | phase_margin_deg | at least 45 deg | 94.7 | 96.4 | 95.5 | 95.4 |
+| startup | settle_us | at most 10 us | 0.25 | 0.28 | 0.26 | 0.23 |
+| startup | itrim_unit_ua | none | 20.64 | 15.47 | 18.02 | 18.03 |
+| folders | folder_sign_errors | 0 | 0 | 0 | 0 | 0 |
+| folders | folder_asymmetry_pct | at most 5 % | 3.24 | 0.73 | 0.65 | 0.63 |
+| folders | flag_errors | 0 | 0 | 0 | 0 | 0 |
+| trim_dac | current_error_pct | at most 2 % | 0.89 | 1.07 | 0.014 | 0.016 |
+| trim_dac | unit_current_ua | none | 20.57 | 15.37 | 17.95 | 17.94 |
+| trim_dac | shift_per_code_mv | none | 10.78 | 6.78 | 8.63 | 8.63 |
+| trim_dac | cell_vds_min_v | none | 0.843 | 0.785 | 0.841 | 0.799 |
+| trim_dac | rail_v | none | 2.481 | 2.141 | 2.331 | 2.284 |
+
+Every run ended normally and gave its figures, and no figure missed its limit. The timing bench now decides
+right at P4, with 502.2 ps of setup and 426.7 ps of hold.
+
+The comparator's resolve time is judged at slow_cold alone, as the specification sets it, and heat slows it
+more than the supply does. At C it took 398.0 ps, and the design before the mend took 400.1 ps there
+(j-comparator-C-old, run from e01da58 by `signoff sim ... comparator --corner slow_hot --at vdd=3.6 --at
+vddl=1.32`), so the twins did not cause it. At the locked slow_hot corner, which no row judges, it took
+430.9 ps (j-comparator-sh-new). Its slower edge is the rising one (284.3 ps falling at C). The timing bench,
+which judges whether the encoder's DCLK edge still finds the data, kept at least 403.0 ps of hold and
+490.9 ps of setup at C.
+
+The folder asymmetry at C, 3.24 %, is F2's, as at A (3.11 %).
+
+The operating points were found as in the first round: the comparator and timing decks with one pass of
+dynamic gmin stepping and then true gmin stepping at every crossing but P2 (one pass only); the loop and
+start-up decks directly or in one pass; the trim DAC deck directly; and the folder sweep with up to four
+steps past one pass (D), all with no solver retry. These fall under the open operating point rule.
+
+### Not run in the second round
+
+- The loop, start-up, folder and trim DAC benches were not run again at A, B and P1 to P6. Their decks hold
+  no comparator, and none of their blocks changed between d38218b and 68a51fe, so the first round's figures
+  stand for them.
+- The ramp, linearity, bandwidth, stress, ring, comparator offset and encoder benches, and mismatch samples,
+  were outside both rounds, apart from the stress bench at the locked corners in the note on the comparator.
+- The crossings were not combined with mismatch dies, nor SF and FS with other temperatures or supplies.
+- The core bandwidth row was not crossed, because fold_core has neither a layout nor a bench of its own.
+
+## First round, on d38218b
+
+Every figure from here to the end of the note comes from commit d38218b, run from a separate work tree of that
+commit. The circuits and decks are unchanged from there to cd35bc3, which only reordered Python and added
+tests. At d38218b the bias block has a PTAT output (xmpt, xmnpt) sized for a trim unit of 18 uA, four trim
+DACs sit on the fine folder outputs with their TRIM pins at code 7, and the start-up bench watches one trim
+unit cell on NPTAT with the four trim DACs' gate load. The earlier rounds at ac6d557 and 5b9bc1a are quoted
+only where this round repeats them. Crossings C, D, SF and FS were not part of it.
+
+### Method
 
 The tt reference, A and B were run by `signoff sim signoff/quafold.toml BENCH --samples 0`, with
 `--corner tt`, with `--corner fast_hot --at vdd=3.0 --at vddl=1.08` for A, and with
@@ -51,7 +133,7 @@ only in the number of printed digits (at most 0.5 nV), because the kit's `.spice
 Every run has its own folder under `/tmp/runs/cc3`, named bench-crossing (folders-P3, for example). At most
 three simulations ran at once.
 
-## Results
+### Results
 
 | Bench | Figure | Limit | tt | A | B | P1 | P2 | P3 | P4 | P5 | P6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -110,7 +192,7 @@ P2, P5 and P6. The folder sweep did the same once at B, and twice (once for each
 At tt this is new since 5b9bc1a, where the sweep needed one pass for each analysis. None of them stopped a
 bench, and they fall under the open operating point rule.
 
-## Misses and failures
+### Misses and failures
 
 Every run ended normally and gave its figures, except the timing bench at P4 and the three attempts that
 signoff refused (see Method). No figure that was given missed its limit.
@@ -150,9 +232,11 @@ junctions of dummy npn13G2 (collector on SP or SN, base on MP or MN, emitter tie
 cap_cmim cross capacitors in spice/comparator.sp. Such dummies carry no current and need `selft=0`, and the
 comparator and timing benches must then be checked for their operating point at slow_cold and fast_hot.
 More master gain ahead of the latching edge would widen the margin as well. No circuit or bench file was
-changed here.
+changed here. The mend in 68a51fe follows this proposal, with a 3 uA sink under each twin, because without
+current the twins cost the comparator deck its operating point at slow_cold (note on the comparator that held
+its previous decision at the P4 crossing).
 
-## Trim current at the resistor corners
+### Trim current at the resistor corners
 
 At every P crossing the seven drops moved from their tt values by nearly the same fraction (within
 0.05 %), so the error is a gain error and not one of particular codes. Its sign follows rppd. The drops moved
@@ -176,7 +260,7 @@ The bench's loads are those of fold_core (XL0P to XL3N), so the chip behaves the
 the folder loads and xr1 would remove most of the error, but the folder loads also set the core's
 bandwidth, so this was not tried.
 
-## Trim unit cell at start-up
+### Trim unit cell at start-up
 
 The start-up deck now times one trim unit cell (w = 8 um, l = 3 um, VDS = 1.0 V) on each bias block's NPTAT,
 which carries 5.8 pF for the four trim DACs' gate load. We ran copies of the deck of startup-tt and startup-B
@@ -193,7 +277,7 @@ as that current falls, from 0.14 to 0.24 us at P2, P4 and P6 (20.0 uA) to 0.40 u
 worst case is 25 times inside the row, no change is proposed. At the other crossings the signal that set the
 figure was not identified.
 
-## Not run
+### Not run
 
 - At d38218b only the comparator, timing, loop, start-up, folder and trim DAC benches were run, at tt and
   the eight crossings, with the copies diag-timing-P4-capwcs, diag-trim_dac-tt-wide, diag-trim_dac-P2-wide,
