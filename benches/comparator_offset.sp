@@ -24,9 +24,12 @@ xcb clkp clkn ckp0 ckp1 ckp2 ckp3 ckp4 ckp5 ckp6 ckp7 ckp8 ckp9 ckp10 ckp11 ckp1
 xld doutn doutp dclk vddl 0 cml2cmos
 
 * INPUT
-* -15 to +15 mV at 1 mV a microsecond, static for circuits that settle in nanoseconds
-vdp dp 0 pwl(0 {vdd-0.4575} 2u {vdd-0.4575} 32u {vdd-0.4425})
-vdn dn 0 pwl(0 {vdd-0.4425} 2u {vdd-0.4425} 32u {vdd-0.4575})
+* From a balanced start, -40 to +40 mV at 2.7 mV a microsecond, static for circuits that settle in
+* nanoseconds. At slow_hot the 19 offsets of a die have up to 6 mV sigma, and a range of +-15 mV lost
+* one comparator of 19 on 3 of 16 dies. The balanced start found the operating point on 13 of 16 dies
+* at slow_hot, and a start at -40 mV on 11.
+vdp dp 0 pwl(0 {vdd-0.45} 1u {vdd-0.47} 2u {vdd-0.47} 32u {vdd-0.43})
+vdn dn 0 pwl(0 {vdd-0.45} 1u {vdd-0.43} 2u {vdd-0.43} 32u {vdd-0.47})
 rp0 dp ip0 200
 rn0 dn in0 200
 xc0 ip0 in0 ckp0 ckn0 op0 on0 vcc 0 nb comparator
@@ -125,7 +128,10 @@ bm16 dm16 0 v = v(xc16.mp) - v(xc16.mn)
 bm17 dm17 0 v = v(xc17.mp) - v(xc17.mn)
 bm18 dm18 0 v = v(xc18.mp) - v(xc18.mn)
 
-* Every slave latch holds while the clock is static; a nodeset picks one state for each.
+* Every slave latch holds while the clock is static; a nodeset picks one state for each, on both its
+* nodes: on the earlier deck's +-15 mV ramp, 11 of 16 dies at slow_hot found their operating point
+* with SP alone, and 13 with both.
+.nodeset v(xc0.sn)={vdd-0.4} v(xc1.sn)={vdd-0.4} v(xc2.sn)={vdd-0.4} v(xc3.sn)={vdd-0.4} v(xc4.sn)={vdd-0.4} v(xc5.sn)={vdd-0.4} v(xc6.sn)={vdd-0.4} v(xc7.sn)={vdd-0.4} v(xc8.sn)={vdd-0.4} v(xc9.sn)={vdd-0.4} v(xc10.sn)={vdd-0.4} v(xc11.sn)={vdd-0.4} v(xc12.sn)={vdd-0.4} v(xc13.sn)={vdd-0.4} v(xc14.sn)={vdd-0.4} v(xc15.sn)={vdd-0.4} v(xc16.sn)={vdd-0.4} v(xc17.sn)={vdd-0.4} v(xc18.sn)={vdd-0.4}
 .nodeset v(xc0.sp)={vdd} v(xc1.sp)={vdd} v(xc2.sp)={vdd} v(xc3.sp)={vdd} v(xc4.sp)={vdd} v(xc5.sp)={vdd} v(xc6.sp)={vdd} v(xc7.sp)={vdd} v(xc8.sp)={vdd} v(xc9.sp)={vdd} v(xc10.sp)={vdd} v(xc11.sp)={vdd} v(xc12.sp)={vdd} v(xc13.sp)={vdd} v(xc14.sp)={vdd} v(xc15.sp)={vdd} v(xc16.sp)={vdd} v(xc17.sp)={vdd} v(xc18.sp)={vdd}
 
 .options method=gear reltol=1e-4 klu rshunt=3e8
@@ -133,7 +139,7 @@ bm18 dm18 0 v = v(xc18.mp) - v(xc18.mn)
 * one thread a run; ngspice would start two
 set num_threads=1
 save v(dp) v(dn) v(dm0) v(dm1) v(dm2) v(dm3) v(dm4) v(dm5) v(dm6) v(dm7) v(dm8) v(dm9) v(dm10) v(dm11) v(dm12) v(dm13) v(dm14) v(dm15) v(dm16) v(dm17) v(dm18)
-tran 0.25u 32u 0 0.25u
+tran 0.1u 32u 0 0.1u
 let vd = v(dp) - v(dn)
 
 * input at each master's crossing
@@ -143,7 +149,7 @@ while k < 19
   let crossing = -1
   meas tran crossing when v(dm$&k)=0 cross=1 from=2u
   if crossing < 0
-    echo "error: the master of comparator $&k never crosses between -15 and +15 mV"
+    echo "error: the master of comparator $&k never crosses between -40 and +40 mV"
     quit 1
   end
   let input = 0

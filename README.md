@@ -8,9 +8,10 @@ is to hold static linearity to half an LSB. Each fine folder has a 4-bit DAC of 
 set by the TRIM pins, and `make trim` solves the codes from a tester's slow ramp at typical and 27 C. As
 built, the trim leaves more than half an LSB of INL on many dies. Every preamp and folding pair is one
 npn13G2 a side, and the residual that no folder trim removes is 0.10 to 0.37 LSB rms at tt. The
-comparators' own offsets, which no folder trim removes either, come on top: 3.0 to 6.1 mV sigma is 0.17 to
-0.47 LSB a transition at the ring's slope (18 mV per LSB at tt, 13 at slow_hot), and adjacent transitions
-are decided by different comparators.
+comparators' own offsets, which no folder trim removes either, come on top: 3.1 to 4.4 mV sigma over three
+dies in the run below (3.0 to 6.1 mV over four in the run of 2d892ce) is 0.17 to 0.47 LSB a transition at
+the ring's slope (18 mV per LSB at tt, 13 at slow_hot), and adjacent transitions are decided by different
+comparators.
 
 ```
 INP,INN -> input followers -> differential rppd strings -> 19 taps -+-> fine folders F0..F3 -> ring -> 16 comparators -+
@@ -23,31 +24,28 @@ bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block; string 
 
 ## Results
 
-Figures from the whole `signoff run` of commit 2d892ce by `.ci/run` in a clean clone with an empty HOME on
-2026-12-21, which took 54.7 minutes and 338.1 CPU-minutes (user time) on 8 cores, within the budget of 400
-CPU-minutes of user time there. That run ended in SIGNOFF FAIL for one reason: at fast_hot the ramp lost
-its step under the trapezoidal rule and ran again under Gear, as designed, and its retry line quoted
-ngspice's "Timestep too small", which signoff reads as the bench's failure. The second run itself gave
-every code with no sparkle. Commit 1165cc0 words that line plainly, and its ramp at fast_hot alone (signoff sim) then met both ramp rows
-with no error; it has not had a whole run of its own.
+Figures from the whole `signoff run` of commit bec6000 by `.ci/run` in a clean clone with an empty HOME on
+2026-12-22, which took 26.1 minutes and 168.7 CPU-minutes (user time) on 8 cores, within the budget of 400
+CPU-minutes of user time there, and ended in SIGNOFF OPEN with only the items of `signoff/pending` open.
 Every block is on its schematic with estimated wire loads. Linearity is taken at the comparators' inputs,
 20 mismatch seeds a corner, so the comparators' own offsets are not in those figures.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | full-scale ramp (x = 0 to 64), missing plus sparkle codes | 0 | 0 | each of the four corners |
-| analog power at 1 GS/s | at most 360 mW | 304.3 mW | tt |
-| comparator, 1 mV to full CMOS level, 10 fF encoder load | at most 400 ps | 338.5 ps | slow_cold |
+| analog power at 1 GS/s | at most 360 mW | 304.6 mW | tt |
+| comparator, 1 mV to full CMOS level, 10 fF encoder load | at most 400 ps | 338.1 ps | slow_cold |
 | npn13G2 VCE, converting | at most 1.5 V | 1.47 V | fast_hot |
 | npn13G2 VCE, model card | at most 1.6 V | 1.71 V, open | slow_cold |
-| npn13G2 VCE, lowest while converting | at least 0.35 V | 0.358 V | slow_cold |
+| npn13G2 VCE, lowest while converting | at least 0.35 V | 0.365 V | slow_cold |
 | sg13_lv terminals | at most 1.32 V | 1.32 V | fast_hot |
 | ring equations against the operating point, x = 2 to 62 | at most 0.5 mV | 0.018 mV | all four corners |
 | bias start-up, 1 us and 1 ms ramps | at most 10 us | 0.06 to 0.49 us after the ramp ends | all four corners |
 | bias loop phase margin | at least 45 deg | 94.9 deg | slow_cold |
 | trim current against its PTAT value | at most 2 % | 1.52 % | fast_hot |
 | encoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| DCLK setup, hold | at least 100 ps | 495 ps, 426 ps | slow_cold, fast_hot |
+| DCLK setup, hold | at least 100 ps | 494 ps, 427 ps | slow_cold, fast_hot |
+| DCLK setup, hold, ss MOS and wcs HBT against bcs rppd and MIM | at least 100 ps | 502 ps, 427 ps | 27 C, 3.3 V |
 | folder signs, overrange flags | 0, 0 | 0, 0 | all four corners |
 | folder symmetry | at most 5 % | 3.52 % | slow_hot |
 | bandwidth, schematic | at least 2 GHz (judged extracted) | 2.31 to 2.66 GHz, none at fast_hot | slow_hot to tt |
@@ -55,19 +53,22 @@ Every block is on its schematic with estimated wire loads. Linearity is taken at
 | INL before trim, best fit | (stretch) | 0.45 to 3.32 LSB | 80 of 80 seeds |
 | DNL after trim, schematic | at most 0.5 LSB (judged extracted) | 0.12 to 0.59 LSB | 80 of 80 seeds |
 | INL after trim, best fit, schematic | at most 0.5 LSB (judged extracted) | 0.29 to 1.81 LSB | 80 of 80 seeds |
-| comparator offset sigma, 19 comparators of a die | (stretch) | 3.0 to 6.1 mV | two dies at tt and two at slow_hot |
+| comparator offset sigma, 19 comparators of a die | (stretch) | 3.1 to 4.4 mV | two dies at tt and one of two at slow_hot |
 | ENOB, model agreement, flow slack | see the specification | not built | `signoff/pending` |
 
 Trimmed INL by corner was 0.31 to 1.06 LSB at tt, 0.29 to 0.81 at slow_cold, 0.52 to 1.81 at slow_hot and
-0.41 to 1.57 at fast_hot. A perfect folder trim at each die's own corner would leave 0.09 to 0.59 LSB rms,
-so the trim's law and step are not what limits it. The bandwidth bench at fast_hot stopped at its eighth AC
-point, whose operating point no solver found, the same kind of failure as in the note on the trimmed
-linearity sweeps. In that run the ramp took 14 to 18 CPU-minutes a corner under the trapezoidal rule at
-10 ps (17,739 to 18,354 accepted steps, 7.9 to 8.2 million npn13G2-steps with 446 devices) and 30 minutes
-at fast_hot under Gear at 5 ps (38,420 steps, 17.1 million npn13G2-steps, over the plan's 12 million).
-Codes 0 and 63 are 1.26 to 2.04 LSB wide on the nominal die's DC sweep (note on the end transitions). The
-mismatch dies differ from those of earlier runs, because the bias block's PTAT output added devices ahead
-of the core in netlist order.
+0.41 to 1.57 at fast_hot, the figures of the run before, since the linearity decks stop at the comparators'
+inputs and hold the same dies. A perfect folder trim at each die's own corner would leave 0.09 to 0.59 LSB
+rms (79 dies: one die at slow_hot gave untrimmed levels out of order, where the bench takes no fit), so the
+trim's law and step are not what limits it. The bandwidth bench at fast_hot stopped at an AC point whose
+operating point no solver found, as in the run before (note on the trimmed linearity sweeps). The comparator
+offset deck found no operating point for its first die at slow_hot (note on the comparator that held its
+previous decision at the P4 crossing). The ramp took 7.8 to 10 CPU-minutes a corner under the trapezoidal rule
+at 10 ps (17,436 to 18,277 accepted steps, 8.4 to 8.9 million npn13G2-steps with 484 devices) and 19 minutes
+at tt, where it lost its step at 14.5 ns in the bandgap core's npn13G2 and ran again under Gear at 5 ps
+(40,507 steps, 19.6 million npn13G2-steps, over the plan's 12 million). In the run before it was fast_hot
+that lost its step (note on the ramp that lost its step under Gear at 10 ps). Codes 0 and 63 are 1.26 to 2.04 LSB wide on the nominal die's
+DC sweep (note on the end transitions).
 
 Outside CI, each block's shortest bench ran at twelve crossed corners, which pair the device families, the
 supplies and the temperature otherwise than the locked corners (note on the crossed corners). At ss MOS and
@@ -87,16 +88,16 @@ not met yet (part `operating_point_rule` in `signoff/pending`). In the run above
 
 | Bench | Analyses | Beyond one gmin pass | Solver retries | CPU seconds |
 |---|---|---|---|---|
-| ramp | 1 a corner | 1 a corner | 0, 1 at fast_hot (the second settings) | 815 to 1,780 |
-| bandwidth | 19 to 22 a corner | 24 to 30 | 1 to 4; fast_hot stopped | 604 to 983 |
-| ring | 2 a corner | 2, 8 at slow_cold | 0 | 73 to 228 |
-| stress | 1 a corner | 1 a corner | 0 | 138 to 165 |
-| folders | 2 a corner | 0 at fast_hot, 2 at tt and slow_hot, 5 at slow_cold | 0 | 21 to 88 |
-| linearity | 4 to 14 a run | 0 to 37 a run, most at slow_cold and fast_hot | 0 to 4 a run | 25 to 554 a run |
-| comparator, timing, comparator offset | 1 a run | 1 a run | none | 13 to 234 |
-| trim_dac | 2 a corner | 0 | none | 0.3 to 0.4 |
-| startup | 1 a corner | 0 | none | 60 to 67 |
-| loop | 3 a corner | 0 | none | 0.1 to 0.3 |
+| ramp | 1 a corner, 2 at tt | 1 a corner, 2 at tt | 0, 1 at tt (the second settings) | 466 to 1,126 |
+| bandwidth | 18 or 19 a corner | 18 to 21 | 0, 1 at slow_hot; fast_hot stopped | 245 to 365 |
+| ring | 2 a corner | 2, 7 at slow_cold | 0 | 47 to 94 |
+| stress | 1 a corner | 1 a corner | 0 | 75 to 87 |
+| folders | 2 a corner | 0 at fast_hot, 2 at tt and slow_hot, 5 at slow_cold | 0 | 11 to 36 |
+| linearity | 4 to 14 a run | 0 to 37 a run, most at slow_cold and fast_hot | 0 to 4 a run | 12 to 240 a run |
+| comparator, timing, timing_p4, comparator offset | 1 a run | 1 a run | none; the offset deck's first die at slow_hot found no point | 9 to 119 |
+| trim_dac | 2 a corner | 0 | none | 0.16 to 0.2 |
+| startup | 1 a corner | 0 | none | 31 to 32 |
+| loop | 3 a corner | 0 | none | 0.05 to 0.11 |
 
 Every deck that holds the comparators goes past one pass of gmin stepping at every corner. The note on the
 averaged front end without an operating point by rule gives the cause (gmin stepping leaves every held

@@ -50,3 +50,27 @@ A twin's VCE is its Vbe at 3 uA less the slave's swing when master and slave dis
 lowest VCE at fast_hot is still the slave latch's xq8, 0.198 V with the twins in place (f-stress-fast_hot)
 against 0.194 V without them (o-stress-fast_hot, e01da58), so no twin went lower. npn_vce_low is judged at
 slow_cold, where it gave 0.365 V (f-stress-slow_cold).
+
+Operating points with mismatch. In the clean-clone run of bec6000 the comparator offset deck found no
+operating point for its first die at slow_hot (the stretch row comparator_offset printed no value there;
+dynamic and true gmin stepping, source stepping and the transient start all failed, with KLU naming a
+twin's internal collector among the singular nodes). Copies of that run's deck at slow_hot with seeds 1 to
+16 (runs under /tmp/runs/s26/off) missed the operating point for 5 of 16 dies with the twins on 3 uA sinks
+(seeds 1, 3, 5, 9 and 13), and for 3 of 16 (seeds 5, 9 and 13) with the MIM cross capacitors, with twins on
+their own emitters (no sink, with or without self-heating) and with twins whose emitters are on their
+collectors. The MIM capacitors and the sinks draw mismatch of their own, so their dies differ from those of
+the variants without them, which drew the same dies as each other; seeds 5, 9 and 13 failed in every
+variant. Nodesets on the twins' emitters changed nothing for seeds 1, 3 and 5. Besides those, a die gave no
+figure where one comparator's offset lay beyond the deck's +-15 mV ramp: seeds 8 and 15 with the sinks,
+seed 1 of the variants without them, none with MIM. Self-heating off in every device of the comparator
+(`selft = 0`, as the rule asks of devices under 0.5 mW) made it worse: 7 of 16 dies lost the point
+(m-offset-sh16c).
+
+Fix of the deck, not of the comparator: every slave's second node gets a nodeset beside the first, so that
+the held state is set on both sides, and the input starts balanced and ramps over -40 to +40 mV. On the
++-15 mV deck the second nodeset alone brought the twins to 3 of 16 lost (seeds 5, 9 and 13, run_sn copies);
+with the wider ramp started at -40 mV it was 5 of 16 (m-offset-sh16), and started balanced 3 of 16
+(m-offset-sh16b), which is what the deck now does. The four dies of the row then gave 3.08 to 5.82 mV of
+sigma, the first die at slow_hot with one comparator at 16.8 mV (m-offset-rows). The deck still goes past one
+pass of gmin stepping for every die, with either cross cancellation, so this stays under the open operating
+point rule.
