@@ -8,9 +8,9 @@ is to hold static linearity to half an LSB. Each fine folder has a 4-bit DAC of 
 set by the TRIM pins, and `make trim` solves the codes from a tester's slow ramp at typical and 27 C. As
 built, the trim leaves more than half an LSB of INL on many dies. Every preamp and folding pair is one
 npn13G2 a side, and the residual that no folder trim removes is 0.10 to 0.37 LSB rms at tt. The
-comparators' own offsets, which no folder trim removes either, come on top: 3.1 to 4.4 mV sigma over three
-dies in the run below (3.0 to 6.1 mV over four in the run of 2d892ce) is 0.17 to 0.47 LSB a transition at
-the ring's slope (18 mV per LSB at tt, 13 at slow_hot), and adjacent transitions are decided by different
+comparators' own offsets, which no folder trim removes either, come on top: 3.1 to 5.8 mV sigma over four
+dies in the run below (3.0 to 6.1 mV in the run of 2d892ce) is 0.17 to 0.45 LSB a transition at the ring's
+slope (18 mV per LSB at tt, 13 at slow_hot), and adjacent transitions are decided by different
 comparators.
 
 ```
@@ -24,9 +24,11 @@ bias: bandgap, V/R reference current, hv NMOS sinks (NB) -> every block; string 
 
 ## Results
 
-Figures from the whole `signoff run` of commit bec6000 by `.ci/run` in a clean clone with an empty HOME on
-2026-12-22, which took 26.1 minutes and 168.7 CPU-minutes (user time) on 8 cores, within the budget of 400
-CPU-minutes of user time there, and ended in SIGNOFF OPEN with only the items of `signoff/pending` open.
+Figures from the whole `signoff run` of commit f8d15d4 by `.ci/run` in a clean clone with an empty HOME on
+2026-12-22, which took 34.4 minutes and 226.8 CPU-minutes (user time) on 8 cores, within the budget of 400
+CPU-minutes of user time there, and ended in SIGNOFF OPEN with only the items of `signoff/pending` open. The
+run of bec6000 before it, on the same circuits, gave the same figures apart from CPU time and the comparator
+offset deck, which changed between the two.
 Every block is on its schematic with estimated wire loads. Linearity is taken at the comparators' inputs,
 20 mismatch seeds a corner, so the comparators' own offsets are not in those figures.
 
@@ -53,22 +55,23 @@ Every block is on its schematic with estimated wire loads. Linearity is taken at
 | INL before trim, best fit | (stretch) | 0.45 to 3.32 LSB | 80 of 80 seeds |
 | DNL after trim, schematic | at most 0.5 LSB (judged extracted) | 0.12 to 0.59 LSB | 80 of 80 seeds |
 | INL after trim, best fit, schematic | at most 0.5 LSB (judged extracted) | 0.29 to 1.81 LSB | 80 of 80 seeds |
-| comparator offset sigma, 19 comparators of a die | (stretch) | 3.1 to 4.4 mV | two dies at tt and one of two at slow_hot |
+| comparator offset sigma, 19 comparators of a die | (stretch) | 3.1 to 5.8 mV | two dies at tt and two at slow_hot |
 | ENOB, model agreement, flow slack | see the specification | not built | `signoff/pending` |
 
 Trimmed INL by corner was 0.31 to 1.06 LSB at tt, 0.29 to 0.81 at slow_cold, 0.52 to 1.81 at slow_hot and
-0.41 to 1.57 at fast_hot, the figures of the run before, since the linearity decks stop at the comparators'
+0.41 to 1.57 at fast_hot, the figures of the run of 2d892ce, since the linearity decks stop at the comparators'
 inputs and hold the same dies. A perfect folder trim at each die's own corner would leave 0.09 to 0.59 LSB
 rms (79 dies: one die at slow_hot gave untrimmed levels out of order, where the bench takes no fit), so the
 trim's law and step are not what limits it. The bandwidth bench at fast_hot stopped at an AC point whose
-operating point no solver found, as in the run before (note on the trimmed linearity sweeps). The comparator
-offset deck found no operating point for its first die at slow_hot (note on the comparator that held its
-previous decision at the P4 crossing). The ramp took 7.8 to 10 CPU-minutes a corner under the trapezoidal rule
-at 10 ps (17,436 to 18,277 accepted steps, 8.4 to 8.9 million npn13G2-steps with 484 devices) and 19 minutes
+operating point no solver found, as in the run of 2d892ce (note on the trimmed linearity sweeps). In the run of
+bec6000 the comparator offset deck found no operating point for its first die at slow_hot; the deck now sets
+both nodes of each held slave and starts from a balanced input (note on the comparator that held its
+previous decision at the P4 crossing). The ramp took 9.8 to 12.7 CPU-minutes a corner under the trapezoidal rule
+at 10 ps (17,436 to 18,277 accepted steps, 8.4 to 8.9 million npn13G2-steps with 484 devices) and 24 minutes
 at tt, where it lost its step at 14.5 ns in the bandgap core's npn13G2 and ran again under Gear at 5 ps
-(40,507 steps, 19.6 million npn13G2-steps, over the plan's 12 million). In the run before it was fast_hot
-that lost its step (note on the ramp that lost its step under Gear at 10 ps). Codes 0 and 63 are 1.26 to 2.04 LSB wide on the nominal die's
-DC sweep (note on the end transitions).
+(40,507 steps, 19.6 million npn13G2-steps, over the plan's 12 million). In the run of 2d892ce it was
+fast_hot that lost its step (note on the ramp that lost its step under Gear at 10 ps). Codes 0 and 63 are
+1.26 to 2.04 LSB wide on the nominal die's DC sweep (note on the end transitions).
 
 Outside CI, each block's shortest bench ran at twelve crossed corners, which pair the device families, the
 supplies and the temperature otherwise than the locked corners (note on the crossed corners). At ss MOS and
@@ -88,16 +91,16 @@ not met yet (part `operating_point_rule` in `signoff/pending`). In the run above
 
 | Bench | Analyses | Beyond one gmin pass | Solver retries | CPU seconds |
 |---|---|---|---|---|
-| ramp | 1 a corner, 2 at tt | 1 a corner, 2 at tt | 0, 1 at tt (the second settings) | 466 to 1,126 |
-| bandwidth | 18 or 19 a corner | 18 to 21 | 0, 1 at slow_hot; fast_hot stopped | 245 to 365 |
-| ring | 2 a corner | 2, 7 at slow_cold | 0 | 47 to 94 |
-| stress | 1 a corner | 1 a corner | 0 | 75 to 87 |
-| folders | 2 a corner | 0 at fast_hot, 2 at tt and slow_hot, 5 at slow_cold | 0 | 11 to 36 |
-| linearity | 4 to 14 a run | 0 to 37 a run, most at slow_cold and fast_hot | 0 to 4 a run | 12 to 240 a run |
-| comparator, timing, timing_p4, comparator offset | 1 a run | 1 a run | none; the offset deck's first die at slow_hot found no point | 9 to 119 |
-| trim_dac | 2 a corner | 0 | none | 0.16 to 0.2 |
-| startup | 1 a corner | 0 | none | 31 to 32 |
-| loop | 3 a corner | 0 | none | 0.05 to 0.11 |
+| ramp | 1 a corner, 2 at tt | 1 a corner, 2 at tt | 0, 1 at tt (the second settings) | 591 to 1,466 |
+| bandwidth | 18 or 19 a corner | 18 to 21 | 0, 1 at slow_hot; fast_hot stopped | 318 to 476 |
+| ring | 2 a corner | 2, 7 at slow_cold | 0 | 74 to 142 |
+| stress | 1 a corner | 1 a corner | 0 | 88 to 105 |
+| folders | 2 a corner | 0 at fast_hot, 2 at tt and slow_hot, 5 at slow_cold | 0 | 13 to 40 |
+| linearity | 4 to 14 a run | 0 to 37 a run, most at slow_cold and fast_hot | 0 to 4 a run | 17 to 369 a run |
+| comparator, timing, timing_p4, comparator offset | 1 a run | 1 a run | none | 14 to 153 |
+| trim_dac | 2 a corner | 0 | none | 0.18 to 0.2 |
+| startup | 1 a corner | 0 | none | 36 to 38 |
+| loop | 3 a corner | 0 | none | 0.06 to 0.12 |
 
 Every deck that holds the comparators goes past one pass of gmin stepping at every corner. The note on the
 averaged front end without an operating point by rule gives the cause (gmin stepping leaves every held
