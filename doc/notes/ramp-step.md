@@ -21,3 +21,9 @@ corners ran under the first settings, in 17,419 to 18,408 steps and 735 to 936 C
 
 Status: open. The start of the run is sensitive to the integration settings for a reason not found, and the
 second settings cost about twice the steps.
+
+With the comparator's twin HBTs (68a51fe), the clean-clone runs of bec6000 and f8d15d4 both lost the step
+under the trapezoidal rule at tt, 14.5 ns into the run, in the bandgap core's npn13G2 (xbias.xq1), and ran
+again under Gear at 5 ps: 40,507 steps, 19.6 million npn13G2-steps against the plan's 12 million. fast_hot,
+which lost its step in the run of 2d892ce, ran under the trapezoidal rule in both (8.4 million). The other
+three corners took 8.4 to 8.9 million. The cause is still not found, and the budget is missed at one corner.
